@@ -1,0 +1,43 @@
+PYTHON ?= python3
+BENCH ?= iout
+CORNER ?= tt
+TABLES ?= tables
+CONFIG := signoff/kaobi.toml
+VENV := build/venv
+BENCHES := iout tempco line startup power stability
+
+.PHONY: all typical tables budget sim test signoff ci clean
+
+all: typical
+
+# python packages of the tests, in a venv of the build folder
+$(VENV)/bin/python:
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest numpy
+
+# typical characterisation, every testbench at tt
+typical: tables budget
+	for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/typical/$$bench || exit 1; \
+	done
+
+tables: $(VENV)/bin/python
+	$(VENV)/bin/python tools/gmid_tables.py --out $(TABLES) --work build/gmid
+
+budget: $(VENV)/bin/python
+	$(VENV)/bin/python tools/budget.py
+
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test: $(VENV)/bin/python
+	$(VENV)/bin/python -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+ci:
+	bash .ci/run
+
+clean:
+	rm -rf build
