@@ -1,0 +1,22 @@
+.subckt ctat_gen VDD VSS PB NB PCAS NCAS V1 VCTAT
+
+* ibias copy into md, bias unit and its cascode
+XMb1 sb PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMb1c V1 PCAS sb VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pair tail
+* left uncascoded because TAIL sits only about 4 UT above VSS and follows V1, not VDD
+* half a bias unit, 5 nA, keeps the pair density low
+XMtail TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+Xpair VDD VSS V1 VCTAT TAIL PCAS NCAS ctat_pair
+
+* follower compensation, 1 pF mim on the dominant node
+XCc VCTAT VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+
+* wire loads
+Cw_sb sb VSS 2f
+Cw_tail TAIL VSS 5f
+Cw_v1 V1 VSS 10f
+Cw_vctat VCTAT VSS 10f
+.ends

@@ -1,0 +1,33 @@
+.subckt ctat_pair VDD VSS V1 VCTAT TAIL PCAS NCAS
+
+* input pair, k17/k18 = 2 and k14/k13 = 2 give VGG = eta UT ln 4
+* w/l of 6 keeps md at about 65 times the pair density, so TAIL clears 4 UT
+XM17a d17 V1 TAIL VSS sky130_fd_pr__nfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM17b d17 V1 TAIL VSS sky130_fd_pr__nfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM18 d18 vfb TAIL VSS sky130_fd_pr__nfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* input cascodes, equal density so d17 and d18 sit together
+XM17c mir NCAS d17 VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM18ca VCTAT NCAS d18 VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM18cb VCTAT NCAS d18 VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pfet load, same unit as the bias copies
+XM13 s13 mir VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM14a s14 mir VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM14b s14 mir VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* load cascodes, wide swing so mir is a single gate drop
+XM13c mir PCAS s13 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM14ca VCTAT PCAS s14 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM14cb VCTAT PCAS s14 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* loop break for the stability testbench, zero volts in operation
+Vloop vfb VCTAT 0
+
+* wire loads
+Cw_d17 d17 VSS 2f
+Cw_d18 d18 VSS 2f
+Cw_s13 s13 VSS 2f
+Cw_s14 s14 VSS 2f
+Cw_mir mir VSS 5f
+.ends

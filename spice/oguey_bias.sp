@@ -1,0 +1,277 @@
+.subckt oguey_bias VDD VSS PB NB PCAS NCAS
+
+* pfet mirror, unit size so PB biases the unit source directly
+XMp1 p1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp1c NB PCAS p1 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp2 p2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp2c PB PCAS p2 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* m1 diode, unit size so NB biases the unit sink directly
+XM1cas NB NCAS n1 VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1 n1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* m2, eight units of m1, VS is 65 mV at 27 C
+XM2cas PB NCAS n2 VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2a n2 gate2 s VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2b n2 gate2 s VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2c n2 gate2 s VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2d n2 gate2 s VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2e n2 gate2 s VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2f n2 gate2 s VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2g n2 gate2 s VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2h n2 gate2 s VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* loop break for the stability testbench, zero volts in operation
+Vloop gate2 NB 0
+
+* triode stack, 16 segments of W 0.9 set Ibias
+* 1.5 times the gate diode width cancels the active-width corner to first order,
+* since Ibias goes about as W_triode^2.9 / W_gate^1.9 at this inversion level
+XMt1 s g tr1 VSS sky130_fd_pr__nfet_01v8 W=0.9 L=20 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XMt2 tr1 g tr2 VSS sky130_fd_pr__nfet_01v8 W=0.9 L=20 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XMt3 tr2 g tr3 VSS sky130_fd_pr__nfet_01v8 W=0.9 L=20 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XMt4 tr3 g tr4 VSS sky130_fd_pr__nfet_01v8 W=0.9 L=20 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XMt5 tr4 g tr5 VSS sky130_fd_pr__nfet_01v8 W=0.9 L=20 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XMt6 tr5 g tr6 VSS sky130_fd_pr__nfet_01v8 W=0.9 L=20 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XMt7 tr6 g tr7 VSS sky130_fd_pr__nfet_01v8 W=0.9 L=20 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XMt8 tr7 g tr8 VSS sky130_fd_pr__nfet_01v8 W=0.9 L=20 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XMt9 tr8 g tr9 VSS sky130_fd_pr__nfet_01v8 W=0.9 L=20 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XMt10 tr9 g tr10 VSS sky130_fd_pr__nfet_01v8 W=0.9 L=20 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XMt11 tr10 g tr11 VSS sky130_fd_pr__nfet_01v8 W=0.9 L=20 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XMt12 tr11 g tr12 VSS sky130_fd_pr__nfet_01v8 W=0.9 L=20 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XMt13 tr12 g tr13 VSS sky130_fd_pr__nfet_01v8 W=0.9 L=20 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XMt14 tr13 g tr14 VSS sky130_fd_pr__nfet_01v8 W=0.9 L=20 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XMt15 tr14 g tr15 VSS sky130_fd_pr__nfet_01v8 W=0.9 L=20 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XMt16 tr15 g VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=20 ad=0.261 as=0.261 pd=2.38 ps=2.38
+
+* gate drive, three units in series give about 0.43 of Ibias
+XMf1 f1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMf2 f2 PB f1 VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMf3 f3 PB f2 VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMfc g PCAS f3 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* gate diode, 52 segments of W 0.6 in moderate inversion
+* same 0.55 to 1 um width bin as the triode, so both share one ute
+XMg1 g g gd1 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg2 gd1 g gd2 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg3 gd2 g gd3 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg4 gd3 g gd4 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg5 gd4 g gd5 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg6 gd5 g gd6 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg7 gd6 g gd7 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg8 gd7 g gd8 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg9 gd8 g gd9 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg10 gd9 g gd10 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg11 gd10 g gd11 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg12 gd11 g gd12 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg13 gd12 g gd13 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg14 gd13 g gd14 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg15 gd14 g gd15 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg16 gd15 g gd16 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg17 gd16 g gd17 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg18 gd17 g gd18 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg19 gd18 g gd19 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg20 gd19 g gd20 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg21 gd20 g gd21 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg22 gd21 g gd22 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg23 gd22 g gd23 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg24 gd23 g gd24 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg25 gd24 g gd25 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg26 gd25 g gd26 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg27 gd26 g gd27 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg28 gd27 g gd28 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg29 gd28 g gd29 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg30 gd29 g gd30 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg31 gd30 g gd31 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg32 gd31 g gd32 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg33 gd32 g gd33 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg34 gd33 g gd34 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg35 gd34 g gd35 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg36 gd35 g gd36 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg37 gd36 g gd37 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg38 gd37 g gd38 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg39 gd38 g gd39 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg40 gd39 g gd40 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg41 gd40 g gd41 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg42 gd41 g gd42 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg43 gd42 g gd43 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg44 gd43 g gd44 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg45 gd44 g gd45 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg46 gd45 g gd46 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg47 gd46 g gd47 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg48 gd47 g gd48 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg49 gd48 g gd49 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg50 gd49 g gd50 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg51 gd50 g gd51 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg52 gd51 g VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* ncas feed, four units in series give about 0.34 of Ibias
+XMnf1 nf1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnf2 nf2 PB nf1 VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnf3 nf3 PB nf2 VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnf4 nf4 PB nf3 VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnfc NCAS PCAS nf4 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ncas diode, 20 segments in moderate inversion hold the unit VDS near 0.24 V
+* two stacked weak-inversion diodes would spread that VDS from 0.14 to 0.29 V over corners
+XMnd1 NCAS NCAS nd1 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd2 nd1 NCAS nd2 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd3 nd2 NCAS nd3 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd4 nd3 NCAS nd4 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd5 nd4 NCAS nd5 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd6 nd5 NCAS nd6 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd7 nd6 NCAS nd7 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd8 nd7 NCAS nd8 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd9 nd8 NCAS nd9 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd10 nd9 NCAS nd10 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd11 nd10 NCAS nd11 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd12 nd11 NCAS nd12 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd13 nd12 NCAS nd13 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd14 nd13 NCAS nd14 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd15 nd14 NCAS nd15 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd16 nd15 NCAS nd16 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd17 nd16 NCAS nd17 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd18 nd17 NCAS nd18 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd19 nd18 NCAS nd19 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMnd20 nd19 NCAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* pcas feed, four units in series give about 0.3 of Ibias
+XMpf1 pf1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpf2 pf2 NB pf1 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpf3 pf3 NB pf2 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpf4 pf4 NB pf3 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpfc PCAS NCAS pf4 VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pcas diode, 10 segments in moderate inversion hold the unit VSD near 0.2 V
+XMpd1 PCAS PCAS pd1 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMpd2 pd1 PCAS pd2 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMpd3 pd2 PCAS pd3 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMpd4 pd3 PCAS pd4 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMpd5 pd4 PCAS pd5 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMpd6 pd5 PCAS pd6 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMpd7 pd6 PCAS pd7 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMpd8 pd7 PCAS pd8 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMpd9 pd8 PCAS pd9 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMpd10 pd9 PCAS VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* start-up coupling, pulls PCAS down while the start-up holds PB low
+* lvt in its own n-well tied to PCAS, because a standard pfet with its body on VDD
+* leaves the cascodes off at ss, 0 C, 1.6 V and the loop never starts
+* once running its gate sits at least 0.14 V above its source
+XMsu VSS PB PCAS PCAS sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire loads
+Cw_p1 p1 VSS 2f
+Cw_p2 p2 VSS 2f
+Cw_n1 n1 VSS 2f
+Cw_n2 n2 VSS 2f
+Cw_s s VSS 3f
+Cw_g g VSS 10f
+Cw_f1 f1 VSS 1f
+Cw_f2 f2 VSS 1f
+Cw_f3 f3 VSS 2f
+Cw_nf1 nf1 VSS 1f
+Cw_nf2 nf2 VSS 1f
+Cw_nf3 nf3 VSS 1f
+Cw_nf4 nf4 VSS 2f
+Cw_pf1 pf1 VSS 1f
+Cw_pf2 pf2 VSS 1f
+Cw_pf3 pf3 VSS 1f
+Cw_pf4 pf4 VSS 2f
+
+* stack joints, abutted segments
+Cw_tr1 tr1 VSS 1f
+Cw_tr2 tr2 VSS 1f
+Cw_tr3 tr3 VSS 1f
+Cw_tr4 tr4 VSS 1f
+Cw_tr5 tr5 VSS 1f
+Cw_tr6 tr6 VSS 1f
+Cw_tr7 tr7 VSS 1f
+Cw_tr8 tr8 VSS 1f
+Cw_tr9 tr9 VSS 1f
+Cw_tr10 tr10 VSS 1f
+Cw_tr11 tr11 VSS 1f
+Cw_tr12 tr12 VSS 1f
+Cw_tr13 tr13 VSS 1f
+Cw_tr14 tr14 VSS 1f
+Cw_tr15 tr15 VSS 1f
+Cw_gd1 gd1 VSS 1f
+Cw_gd2 gd2 VSS 1f
+Cw_gd3 gd3 VSS 1f
+Cw_gd4 gd4 VSS 1f
+Cw_gd5 gd5 VSS 1f
+Cw_gd6 gd6 VSS 1f
+Cw_gd7 gd7 VSS 1f
+Cw_gd8 gd8 VSS 1f
+Cw_gd9 gd9 VSS 1f
+Cw_gd10 gd10 VSS 1f
+Cw_gd11 gd11 VSS 1f
+Cw_gd12 gd12 VSS 1f
+Cw_gd13 gd13 VSS 1f
+Cw_gd14 gd14 VSS 1f
+Cw_gd15 gd15 VSS 1f
+Cw_gd16 gd16 VSS 1f
+Cw_gd17 gd17 VSS 1f
+Cw_gd18 gd18 VSS 1f
+Cw_gd19 gd19 VSS 1f
+Cw_gd20 gd20 VSS 1f
+Cw_gd21 gd21 VSS 1f
+Cw_gd22 gd22 VSS 1f
+Cw_gd23 gd23 VSS 1f
+Cw_gd24 gd24 VSS 1f
+Cw_gd25 gd25 VSS 1f
+Cw_gd26 gd26 VSS 1f
+Cw_gd27 gd27 VSS 1f
+Cw_gd28 gd28 VSS 1f
+Cw_gd29 gd29 VSS 1f
+Cw_gd30 gd30 VSS 1f
+Cw_gd31 gd31 VSS 1f
+Cw_gd32 gd32 VSS 1f
+Cw_gd33 gd33 VSS 1f
+Cw_gd34 gd34 VSS 1f
+Cw_gd35 gd35 VSS 1f
+Cw_gd36 gd36 VSS 1f
+Cw_gd37 gd37 VSS 1f
+Cw_gd38 gd38 VSS 1f
+Cw_gd39 gd39 VSS 1f
+Cw_gd40 gd40 VSS 1f
+Cw_gd41 gd41 VSS 1f
+Cw_gd42 gd42 VSS 1f
+Cw_gd43 gd43 VSS 1f
+Cw_gd44 gd44 VSS 1f
+Cw_gd45 gd45 VSS 1f
+Cw_gd46 gd46 VSS 1f
+Cw_gd47 gd47 VSS 1f
+Cw_gd48 gd48 VSS 1f
+Cw_gd49 gd49 VSS 1f
+Cw_gd50 gd50 VSS 1f
+Cw_gd51 gd51 VSS 1f
+Cw_nd1 nd1 VSS 1f
+Cw_nd2 nd2 VSS 1f
+Cw_nd3 nd3 VSS 1f
+Cw_nd4 nd4 VSS 1f
+Cw_nd5 nd5 VSS 1f
+Cw_nd6 nd6 VSS 1f
+Cw_nd7 nd7 VSS 1f
+Cw_nd8 nd8 VSS 1f
+Cw_nd9 nd9 VSS 1f
+Cw_nd10 nd10 VSS 1f
+Cw_nd11 nd11 VSS 1f
+Cw_nd12 nd12 VSS 1f
+Cw_nd13 nd13 VSS 1f
+Cw_nd14 nd14 VSS 1f
+Cw_nd15 nd15 VSS 1f
+Cw_nd16 nd16 VSS 1f
+Cw_nd17 nd17 VSS 1f
+Cw_nd18 nd18 VSS 1f
+Cw_nd19 nd19 VSS 1f
+Cw_pd1 pd1 VSS 1f
+Cw_pd2 pd2 VSS 1f
+Cw_pd3 pd3 VSS 1f
+Cw_pd4 pd4 VSS 1f
+Cw_pd5 pd5 VSS 1f
+Cw_pd6 pd6 VSS 1f
+Cw_pd7 pd7 VSS 1f
+Cw_pd8 pd8 VSS 1f
+Cw_pd9 pd9 VSS 1f
+.ends

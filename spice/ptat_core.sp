@@ -1,0 +1,46 @@
+.subckt ptat_core VDD VSS PCAS NCAS PC VX IOUT SENSE
+
+* pfet mirror, m21 side
+* 4/8 bias unit, so that PCAS from the bias block fits the PC line too
+XP21 s21 PC VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP21c gate21 PCAS s21 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pfet diode, mref side
+XP22 s22 PC VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP22c PC PCAS s22 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* copy for the bank
+XP23 s23 PC VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP23c IOUT PCAS s23 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* m21 diode, cascode inside the diode loop
+* 4/8 unit in weak inversion at 10 nA, 4/2 cascode for a small gate drop
+XM21cas d21 NCAS gate21 VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM21 d21 gate21 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* m22, four units of m21, source on VX sets VX = UT ln 4
+XM22cas d22 NCAS PC VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM22a d22 gate22 VX VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM22b d22 gate22 VX VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM22c d22 gate22 VX VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM22d d22 gate22 VX VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* start-up sense on the mref branch
+* one m22 unit sinks a quarter of the branch current while SENSE is high
+* its drain rests at VX once the start-up capacitor is discharged, so it carries no current then
+XMsense SENSE gate22 VX VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* loop break for the stability testbench, zero volts in operation
+Vloop gate22 gate21 0
+
+* wire loads
+Cw_s21 s21 VSS 2f
+Cw_s22 s22 VSS 2f
+Cw_s23 s23 VSS 2f
+Cw_gate21 gate21 VSS 3f
+Cw_gate22 gate22 VSS 5f
+Cw_d21 d21 VSS 2f
+Cw_d22 d22 VSS 2f
+Cw_pc PC VSS 10f
+Cw_vx VX VSS 5f
+.ends
