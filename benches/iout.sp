@@ -1,0 +1,53 @@
+kaobi output currents after power-up
+
+* trapezoidal ringing on the start-up capacitor shows as a false injector current
+.option method=gear
+
+.include spice/ctat_gen.sp
+.include spice/kaobi.sp
+
+Vdd vdd 0 pwl(0 0 10u {vdd})
+Vrx vrx 0 pwl(0 0 10u {vdd})
+Xdut vdd 0 isrc isnk1 isnk2 kaobi
+
+* receiver mirror inputs
+Vsrc isrc src 0
+XLsrc src src 0 0 sky130_fd_pr__nfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Vsnk1 rx1 isnk1 0
+XLsnk1 rx1 rx1 vrx vrx sky130_fd_pr__pfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Vsnk2 rx2 isnk2 0
+XLsnk2 rx2 rx2 vrx vrx sky130_fd_pr__pfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+.control
+set num_threads=1
+save i(vsrc) i(vsnk1) i(vsnk2) v(xdut.vx)
+tran 1u 4m 0 5u
+
+* settled window
+meas tran src avg i(vsrc) from=3.5m to=4m
+meas tran snk1 avg i(vsnk1) from=3.5m to=4m
+meas tran snk2 avg i(vsnk2) from=3.5m to=4m
+meas tran vx avg v(xdut.vx) from=3.5m to=4m
+
+let iout_na = src*1e9
+let isnk1_na = snk1*1e9
+let isnk2_na = snk2*1e9
+let vx_mv = vx*1e3
+
+* worst output against 10 nA
+let err_pct = abs(iout_na - 10)*10
+let err_snk1 = abs(isnk1_na - 10)*10
+let err_snk2 = abs(isnk2_na - 10)*10
+if err_snk1 > err_pct
+  let err_pct = err_snk1
+end
+if err_snk2 > err_pct
+  let err_pct = err_snk2
+end
+
+* signed, so that its sigma over samples is not folded
+let sink_diff_pct = 200*(isnk1_na - isnk2_na)/(isnk1_na + isnk2_na)
+
+print iout_na isnk1_na isnk2_na vx_mv err_pct sink_diff_pct
+.endc
+.end

@@ -1,0 +1,76 @@
+kaobi line sensitivity over 1.6 to 1.95 V
+
+* trapezoidal ringing on the start-up capacitor shows as a false injector current
+.option method=gear
+
+.include spice/ctat_gen.sp
+.include spice/kaobi.sp
+
+Vdd vdd 0 pwl(0 0 10u {vdd})
+Vrx vrx 0 pwl(0 0 10u {vdd})
+Xdut vdd 0 isrc isnk1 isnk2 kaobi
+
+* receiver mirror inputs
+Vsrc isrc src 0
+XLsrc src src 0 0 sky130_fd_pr__nfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Vsnk1 rx1 isnk1 0
+XLsnk1 rx1 rx1 vrx vrx sky130_fd_pr__pfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Vsnk2 rx2 isnk2 0
+XLsnk2 rx2 rx2 vrx vrx sky130_fd_pr__pfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+.control
+set num_threads=1
+save i(vsrc) i(vsnk1) i(vsnk2)
+
+* sweep state is kept in the const plot, the current one before the first analysis,
+* because each transient opens a new plot
+let max_src = 0
+let max_snk1 = 0
+let max_snk2 = 0
+let min_src = 1
+let min_snk1 = 1
+let min_snk2 = 1
+
+* whole supply range, each point from power-up
+foreach supply 1.6 1.7 1.8 1.95
+  alterparam vdd = $supply
+  reset
+  tran 1u 4m 0 5u
+  meas tran src avg i(vsrc) from=3.5m to=4m
+  meas tran snk1 avg i(vsnk1) from=3.5m to=4m
+  meas tran snk2 avg i(vsnk2) from=3.5m to=4m
+  if src > const.max_src
+    let const.max_src = src
+  end
+  if src < const.min_src
+    let const.min_src = src
+  end
+  if snk1 > const.max_snk1
+    let const.max_snk1 = snk1
+  end
+  if snk1 < const.min_snk1
+    let const.min_snk1 = snk1
+  end
+  if snk2 > const.max_snk2
+    let const.max_snk2 = snk2
+  end
+  if snk2 < const.min_snk2
+    let const.min_snk2 = snk2
+  end
+end
+setplot const
+
+* spread over 0.35 V against the mid-range current
+let ls_src = 200*(max_src - min_src)/(max_src + min_src)/0.35
+let ls_snk1 = 200*(max_snk1 - min_snk1)/(max_snk1 + min_snk1)/0.35
+let ls_snk2 = 200*(max_snk2 - min_snk2)/(max_snk2 + min_snk2)/0.35
+let ls_pct_per_v = ls_src
+if ls_snk1 > ls_pct_per_v
+  let ls_pct_per_v = ls_snk1
+end
+if ls_snk2 > ls_pct_per_v
+  let ls_pct_per_v = ls_snk2
+end
+print ls_src ls_snk1 ls_snk2 ls_pct_per_v
+.endc
+.end
