@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was read against the specification and the kit's model files before
+any sizing, and each fault below was shown with a worked case. A second reading
+of the revised plan added S1. Each finding is closed by a change in the circuit
+or in a testbench, and the last column names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In weak inversion the nfet Early voltage is held near 8.5 V by DIBL at
+       any length, so an uncascoded CTAT follower and bias copies move the
+       output by tens of percent per volt.
+     - misses line
+     - Every device whose drain follows VDD in oguey_bias, ctat_gen and
+       ptat_core is cascoded, wide-swing. The CTAT pair has cascodes on both
+       its inputs and its load.
+     - line at every corner; crossing runs
+   * - R2
+     - The kit's bins stop at L = 20.2 um, while the bank and the Oguey triode
+       need longer channels.
+     - blocks the netlist
+     - Long devices are series stacks of segments of at most 20 um with a
+       common gate.
+     - sink_mismatch; LVS of the drawn stacks (not built yet)
+   * - R3
+     - The body of M22 is on VSS, so equal branch currents give
+       VX = UT ln n, not eta UT ln n, and a first cut sized from the thesis
+       lands low.
+     - misses function_typical
+     - Iref = (Is_ref/Is_d) Kratio (1 - 1/n) Ibias with n = 4. The iout
+       testbench prints VX.
+     - function_typical; model (not built yet)
+   * - R4
+     - Ibias goes as mu T^2, about +600 ppm/C, and a flavour change between
+       Md and Mref is too strong and spreads across corners.
+     - misses tc and accuracy
+     - Md and Mref are both nfet_01v8 of different lengths. Simulation of the
+       kit shows the useful sign with a short Md (W 2, L 1.8 um) against a long
+       Mref (2 x 10 um, W 3.5), the reverse of the plan's wording.
+     - tc at every corner; tempco at sf and fs (not run yet)
+   * - R5
+     - The pfet copy of Ibias into Md had no line in the mismatch budget.
+     - misses mismatch
+     - A budget line of 0.5% with a large common-centroid pair. The first cut
+       still uses the 32 um2 unit and is not sized for mismatch.
+     - mismatch; a 300-sample run outside CI (not run yet)
+   * - R6
+     - The bank's devices need about 0.2 V more gate drive than the core's
+       weak-inversion pfets at ss, 0 C.
+     - blocks the bank at ss_cold
+     - The core sends 10 nA on IIN and the bank makes its own stacked diodes.
+     - iout and accuracy at ss_cold, 1.6 V
+   * - R7
+     - Both beta-multipliers have a return ratio below one, so no unity
+       crossing exists, and an operating point resting at zero reads like a
+       good one.
+     - misses the pm rows or passes a dead circuit
+     - The stability testbench seeds the operating point, checks it against
+       the settled transient and prints 0 when it differs. The follower gives
+       its phase margin at the crossing. A positive-feedback loop prints 180
+       only with T(0) between 0.1 and 0.9 and a peak gain below 0.9.
+     - pm_bias, pm_ctat, pm_ptat; the planted start-up fault
+   * - R8
+     - A start-up that releases at a fixed sub-nA threshold never releases at
+       ff, 70 C, and t90 taken against the run's own final value still passes.
+     - misses accuracy at ff_hot, silently
+     - The start-up senses the Mref branch with a device of M22's size and
+       is released by discharging its capacitor. Released, the injector sits
+       at VGS = VX (about 44 mV), not below zero, and passes 3.9 pA at ff,
+       70 C, 1.95 V. The startup testbench prints the injector current and
+       judges err_pct against 10 nA.
+     - startup and function
+   * - R9
+     - A deck sees one corner's models, so no run can measure the 27 C
+       typical beside its own point.
+     - misses accuracy unseen
+     - The typical is held within 2% of 10 nA and every point within 12.5%.
+     - function_typical and accuracy
+   * - R10
+     - The current budget omitted the gate-drive and cascode branches.
+     - costs power margin
+     - Those branches run at 2 to 5 nA from ratioed copies.
+     - power
+   * - R11
+     - The CTAT tail sits at UT ln of the Md to M17 density ratio, so a low
+       ratio leaves the tail device in triode.
+     - costs margin at ss_cold
+     - The pair runs at 1.7 and 3.3 nA in W 12, L 2 devices, which puts the
+       ratio at 65, read from the gm/ID tables at ss, 0 C.
+     - headroom table of the gm/ID script; iout at ss_cold
+   * - S1
+     - At ss, 0 C the injector current lifts every output past 90% before
+       Mref conducts, so a t90 taken at the first crossing passes while the
+       loops settle after the limit.
+     - misses startup, silently
+     - t90 is the time after which every output stays within 10% of its
+       final value, from the start of the supply ramp, and it is held at the
+       end of the run while the injector still passes more than 100 pA.
+     - startup
