@@ -105,4 +105,5 @@ or in a testbench, and the last column names the run that covers it.
      - t90 is the time after which every output stays within 10% of its
        final value, from the start of the supply ramp, and it is held at the
        end of the run while the injector still passes more than 100 pA.
-     - startup
+       The release time is a row of its own.
+     - startup and startup_release
