@@ -61,6 +61,7 @@ taken over tt, ss_cold (ss, 1.6 V, 0 C) and ff_hot (ff, 1.95 V, 70 C).
 | Sink-to-sink sigma, 30 samples | 1% | 0.55% | | |
 | Line sensitivity, 1.6 to 1.95 V | 1 %/V | 0.66 %/V | 0.69 %/V | ss_cold |
 | Start-up t90 after a 10 us ramp | 2 ms | 0.98 ms | 1.07 ms | ff_hot |
+| Injector release after a 10 us ramp | 2 ms | 0.041 ms | 0.043 ms | ff_hot |
 | Supply power | 250 nW at tt | 172 nW | | |
 | CTAT follower phase margin | 45 deg | 68 deg | 68 deg | tt |
 | Oguey and PTAT loops, T(0) | 0.1 to 0.9 | 0.53 and 0.25 | | |
