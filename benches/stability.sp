@@ -20,7 +20,7 @@ Vsnk2 rx2 isnk2 0
 XLsnk2 rx2 rx2 vrx vrx sky130_fd_pr__pfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * current half of each loop probe, the series source sits in the block
-Iloop_ctat 0 xdut.xctat.xpair.vfb dc 0 ac 0
+Iloop_ctat 0 xdut.xctat.vfb dc 0 ac 0
 Iloop_core 0 xdut.xcore.gate22 dc 0 ac 0
 Iloop_bias 0 xdut.xbias.gate2 dc 0 ac 0
 
@@ -53,7 +53,7 @@ let id_core = 0
 let rv_bias = 0
 let id_bias = 0
 
-save i(vsrc) v(xdut.pb) v(xdut.vctat) v(xdut.xctat.xpair.vfb) v(xdut.xcore.gate21) v(xdut.xcore.gate22) v(xdut.nb) v(xdut.xbias.gate2) i(v.xdut.xctat.xpair.vloop) i(v.xdut.xcore.vloop) i(v.xdut.xbias.vloop)
+save i(vsrc) v(xdut.pb) v(xdut.vctat) v(xdut.xctat.vfb) v(xdut.xcore.gate21) v(xdut.xcore.gate22) v(xdut.nb) v(xdut.xbias.gate2) i(v.xdut.xctat.vloop) i(v.xdut.xcore.vloop) i(v.xdut.xbias.vloop)
 tran 1u 4m 0 5u
 meas tran src avg i(vsrc) from=3.5m to=4m
 meas tran pb avg v(xdut.pb) from=3.5m to=4m
@@ -81,14 +81,14 @@ end
 * injection alone assumes
 
 * ctat follower, broken at the gate of m18
-alter @v.xdut.xctat.xpair.vloop[acmag] = 1
+alter @v.xdut.xctat.vloop[acmag] = 1
 ac dec 20 10 10meg
-let const.rv_ctat = v(xdut.vctat)/v(xdut.xctat.xpair.vfb)
+let const.rv_ctat = v(xdut.vctat)/v(xdut.xctat.vfb)
 let const.freq = real(frequency)
-alter @v.xdut.xctat.xpair.vloop[acmag] = 0
+alter @v.xdut.xctat.vloop[acmag] = 0
 alter @iloop_ctat[acmag] = 1
 ac dec 20 10 10meg
-let const.id_ctat = -i(v.xdut.xctat.xpair.vloop)
+let const.id_ctat = -i(v.xdut.xctat.vloop)
 alter @iloop_ctat[acmag] = 0
 setplot const
 let ri = id_ctat/(id_ctat + 1)

@@ -9,7 +9,11 @@ XMb1c V1 PCAS sb VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=
 * half a bias unit, 5 nA, keeps the pair density low
 XMtail TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-Xpair VDD VSS V1 VCTAT TAIL PCAS NCAS ctat_pair
+Xpair VDD VSS V1 vfb VCTAT TAIL PCAS NCAS ctat_pair
+
+* loop break of the follower for the stability testbench, zero volts in operation
+* it sits here because the drawn pair holds no source
+Vloop vfb VCTAT 0
 
 * follower compensation, 1 pF mim on the dominant node
 XCc VCTAT VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22

@@ -1,10 +1,10 @@
-.subckt ctat_pair VDD VSS V1 VCTAT TAIL PCAS NCAS
+.subckt ctat_pair VDD VSS V1 VFB VCTAT TAIL PCAS NCAS
 
 * input pair, k17/k18 = 2 and k14/k13 = 2 give VGG = eta UT ln 4
 * w/l of 6 keeps md at about 65 times the pair density, so TAIL clears 4 UT
 XM17a d17 V1 TAIL VSS sky130_fd_pr__nfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XM17b d17 V1 TAIL VSS sky130_fd_pr__nfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM18 d18 vfb TAIL VSS sky130_fd_pr__nfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM18 d18 VFB TAIL VSS sky130_fd_pr__nfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * input cascodes, equal density so d17 and d18 sit together
 XM17c mir NCAS d17 VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -20,9 +20,6 @@ XM14b s14 mir VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps
 XM13c mir PCAS s13 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM14ca VCTAT PCAS s14 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM14cb VCTAT PCAS s14 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* loop break for the stability testbench, zero volts in operation
-Vloop vfb VCTAT 0
 
 * wire loads
 Cw_d17 d17 VSS 2f
