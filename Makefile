@@ -6,14 +6,14 @@ CONFIG := signoff/kaobi.toml
 VENV := build/venv
 BENCHES := iout tempco line startup power stability
 
-.PHONY: all typical tables budget sim test signoff ci clean
+.PHONY: all typical tables budget sim test layout plots-layout signoff ci clean
 
 all: typical
 
 # python packages of the tests, in a venv of the build folder
 $(VENV)/bin/python:
 	$(PYTHON) -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest numpy
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest numpy gdstk
 
 # typical characterisation, every testbench at tt
 typical: tables budget
@@ -26,6 +26,14 @@ tables: $(VENV)/bin/python
 
 budget: $(VENV)/bin/python
 	$(VENV)/bin/python tools/budget.py
+
+# drawn core, one GDS a cell in build/gds
+layout: $(VENV)/bin/python
+	$(VENV)/bin/python layout/core.py
+
+# layout pictures for the documents, with the klayout module
+plots-layout: layout
+	$${PYTHON_EXE:-/opt/eda/bin/python} tools/plot_layout.py
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -1,7 +1,8 @@
 .subckt ctat_gen VDD VSS PB NB PCAS NCAS V1 VCTAT
 
 * ibias copy into md, bias unit and its cascode
-XMb1 sb PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMb1_1 sb PB mb1_1 VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMb1_2 mb1_1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMb1c V1 PCAS sb VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pair tail

@@ -81,68 +81,4 @@ XMP2_6 p2_5 pgate p2_6 VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12.5 ad=0.435 as=0.43
 XMP2_7 p2_6 pgate p2_7 VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMP2_8 p2_7 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPC2 ISRC pgate sp2 VDD sky130_fd_pr__pfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-
-* wire loads
-* gate lines at 2 fF per segment they pass
-Cw_iin IIN VSS 84f
-Cw_pgate pgate VSS 36f
-Cw_sn1 sn1 VSS 1f
-Cw_sn2 sn2 VSS 1f
-Cw_sn3 sn3 VSS 1f
-Cw_sn4 sn4 VSS 1f
-Cw_sp1 sp1 VSS 1f
-Cw_sp2 sp2 VSS 1f
-
-* stack joints
-* common-centroid placement separates the segments of one stack, so every joint is routed
-Cw_n1_1 n1_1 VSS 1f
-Cw_n1_2 n1_2 VSS 1f
-Cw_n1_3 n1_3 VSS 1f
-Cw_n1_4 n1_4 VSS 1f
-Cw_n1_5 n1_5 VSS 1f
-Cw_n1_6 n1_6 VSS 1f
-Cw_n1_7 n1_7 VSS 1f
-Cw_n1_8 n1_8 VSS 1f
-Cw_n1_9 n1_9 VSS 1f
-Cw_n2_1 n2_1 VSS 1f
-Cw_n2_2 n2_2 VSS 1f
-Cw_n2_3 n2_3 VSS 1f
-Cw_n2_4 n2_4 VSS 1f
-Cw_n2_5 n2_5 VSS 1f
-Cw_n2_6 n2_6 VSS 1f
-Cw_n2_7 n2_7 VSS 1f
-Cw_n2_8 n2_8 VSS 1f
-Cw_n2_9 n2_9 VSS 1f
-Cw_n3_1 n3_1 VSS 1f
-Cw_n3_2 n3_2 VSS 1f
-Cw_n3_3 n3_3 VSS 1f
-Cw_n3_4 n3_4 VSS 1f
-Cw_n3_5 n3_5 VSS 1f
-Cw_n3_6 n3_6 VSS 1f
-Cw_n3_7 n3_7 VSS 1f
-Cw_n3_8 n3_8 VSS 1f
-Cw_n3_9 n3_9 VSS 1f
-Cw_n4_1 n4_1 VSS 1f
-Cw_n4_2 n4_2 VSS 1f
-Cw_n4_3 n4_3 VSS 1f
-Cw_n4_4 n4_4 VSS 1f
-Cw_n4_5 n4_5 VSS 1f
-Cw_n4_6 n4_6 VSS 1f
-Cw_n4_7 n4_7 VSS 1f
-Cw_n4_8 n4_8 VSS 1f
-Cw_n4_9 n4_9 VSS 1f
-Cw_p1_1 p1_1 VSS 1f
-Cw_p1_2 p1_2 VSS 1f
-Cw_p1_3 p1_3 VSS 1f
-Cw_p1_4 p1_4 VSS 1f
-Cw_p1_5 p1_5 VSS 1f
-Cw_p1_6 p1_6 VSS 1f
-Cw_p1_7 p1_7 VSS 1f
-Cw_p2_1 p2_1 VSS 1f
-Cw_p2_2 p2_2 VSS 1f
-Cw_p2_3 p2_3 VSS 1f
-Cw_p2_4 p2_4 VSS 1f
-Cw_p2_5 p2_5 VSS 1f
-Cw_p2_6 p2_6 VSS 1f
-Cw_p2_7 p2_7 VSS 1f
 .ends

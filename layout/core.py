@@ -1,0 +1,448 @@
+import os
+import re
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech"
+OUT = ROOT / "build" / "gds"
+
+
+# layer numbers from the kit's klayout layer properties
+def read_layers():
+    text = (TECH / "klayout" / "tech" / "sky130A.lyp").read_text()
+    layers = {}
+    for name, layer, datatype in re.findall(r"<name>(\S+) - (\d+)/(\d+)</name>", text):
+        layers.setdefault(name, (int(layer), int(datatype)))
+    return layers
+
+
+# rule values in nm, from the klayout deck or else from magic's drc section
+def read_rules():
+    deck = (TECH / "klayout" / "drc" / "sky130A_mr.drc").read_text()
+    tech = (TECH / "magic" / "sky130A.tech").read_text().replace("\\\n", " ")
+    rules = {}
+    for name, value in re.findall(r'output\("([^"]+)",\s*"[^"]*:\s*([0-9.]+)um', deck):
+        rules.setdefault(name, round(float(value) * 1000))
+    for line in tech.splitlines():
+        found = re.search(r'\s(\d+)(?:\s+[a-z_]+)*\s+"[^"]*\(([^)]+)\)"', line)
+        if found:
+            name = found.group(2).split(" + ")[0]
+            rules.setdefault("magic:" + name, int(found.group(1)))
+    return rules
+
+
+LAYER = read_layers()
+RULE = read_rules()
+
+# rules the drawing uses
+LICON = RULE["licon.3"]
+LICON_SPACE = RULE["licon.2"]
+LICON_DIFF = RULE["magic:licon.5a"]
+LICON_DIFF_END = RULE["magic:licon.5c"]
+LICON_TAP_END = RULE["magic:licon.7"]
+LICON_GATE = RULE["magic:licon.11"]
+LICON_POLY_END = RULE["magic:licon.8a"]
+PC_PDIFF = RULE["magic:licon.9"]
+LI_END = RULE["magic:li.5"]
+LI_WIDTH = RULE["li.1"]
+MCON = RULE["ct.1_a"]
+MCON_M1 = RULE["m1.5"]
+VIA = RULE["via.1a_a"]
+VIA_END = max(RULE["via.5a"], RULE["m2.5"])
+POLY_END = RULE["magic:poly.8"]
+DIFF_SPACE = RULE["difftap.3"]
+IMPLANT = RULE["magic:psd.5a"]
+NWELL_PDIFF = RULE["magic:diff/tap.8"]
+NWELL_NDIFF = RULE["magic:diff/tap.9"]
+
+# derived pitches, on the 5 nm grid
+END = LICON_DIFF_END + LICON + LICON_GATE + 5
+JOINT = 2 * LICON_GATE + LICON
+TAP = LICON + 2 * LICON_TAP_END
+TAP_GAP = DIFF_SPACE + 30
+SPINE_GAP = PC_PDIFF + 15
+SPINE = LICON + 2 * LICON_POLY_END
+STUB = VIA + 2 * VIA_END
+TRACK = 400
+TRACK_PITCH = 800
+
+
+def nm(value):
+    return int(round(value * 1000 / 5)) * 5
+
+
+class Drawing:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.vias = {}
+        self.tracks = {}
+
+    def rect(self, layer, x0, y0, x1, y1):
+        number, datatype = LAYER[layer]
+        self.cell.add(gdstk.rectangle((min(x0, x1) / 1000, min(y0, y1) / 1000),
+                                      (max(x0, x1) / 1000, max(y0, y1) / 1000),
+                                      layer=number, datatype=datatype))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+
+    # licons down a diffusion column, with li over them
+    def column(self, x, y0, y1):
+        count = max(1, (y1 - y0 - 2 * LICON_DIFF + LICON_SPACE) // (LICON + LICON_SPACE))
+        span = count * LICON + (count - 1) * LICON_SPACE
+        bottom = y0 + (y1 - y0 - span) // 2 // 5 * 5
+        for index in range(count):
+            yc = bottom + index * (LICON + LICON_SPACE)
+            self.rect("licon1.drawing", x - LICON // 2, yc, x + LICON // 2, yc + LICON)
+        self.rect("li1.drawing", x - LI_WIDTH // 2, bottom - LI_END, x + LI_WIDTH // 2, bottom + span + LI_END)
+        return bottom - LI_END, bottom + span + LI_END
+
+    # mcon on li, a metal1 stub to a track and the via onto it
+    def connect(self, net, x, y):
+        self.square("mcon.drawing", x, y, MCON)
+        track_x = self.tracks[net]
+        reach = VIA // 2 + VIA_END
+        left = min(x - MCON // 2 - MCON_M1, track_x - reach)
+        right = max(x + MCON // 2 + MCON_M1, track_x + reach)
+        self.rect("met1.drawing", left, y - STUB // 2, right, y + STUB // 2)
+        self.square("via.drawing", track_x, y, VIA)
+        self.vias.setdefault((net, track_x), []).append(y)
+
+    # vertical metal2 tracks through every via placed on them
+    def finish_tracks(self, ports):
+        for (net, x), ys in self.vias.items():
+            y0, y1 = min(ys) - TRACK // 2, max(ys) + TRACK // 2
+            self.rect("met2.drawing", x - TRACK // 2, y0, x + TRACK // 2, y1)
+            if net in ports:
+                number, datatype = LAYER["met2.label"]
+                self.cell.add(gdstk.Label(net, (x / 1000, (y0 + y1) / 2000),
+                                          layer=number, texttype=datatype))
+                ports.remove(net)
+        assert not ports, f"ports without a track: {ports}"
+
+    # one row of tap: ptap in substrate, ntap in the well
+    def tap_row(self, net, x0, x1, y, kind):
+        self.rect("tap.drawing", x0, y, x1, y + TAP)
+        implant = "psdm.drawing" if kind == "p" else "nsdm.drawing"
+        self.rect(implant, x0 - IMPLANT, y - IMPLANT, x1 + IMPLANT, y + TAP + IMPLANT)
+        count = max(1, (x1 - x0 - 2 * LICON_TAP_END) // 1000)
+        pitch = (x1 - x0 - 2 * LICON_TAP_END - LICON) // max(1, count - 1) // 5 * 5
+        yc = y + TAP // 2
+        for index in range(count):
+            xc = x0 + LICON_TAP_END + LICON // 2 + index * pitch
+            self.square("licon1.drawing", xc, yc, LICON)
+        self.rect("li1.drawing", x0 + LICON_TAP_END - LI_END, yc - LI_WIDTH // 2,
+                  x0 + LICON_TAP_END + LICON + (count - 1) * pitch + LI_END, yc + LI_WIDTH // 2)
+        self.connect(net, x0 + LICON_TAP_END + LICON // 2, yc)
+        return y + TAP
+
+    # gates on one diffusion row; an island list breaks the diffusion between fingers
+    def fingers(self, x, y, width, lengths, kind, breaks=(), gap=600):
+        regions, gates, islands = [], [], []
+        cursor, start = x, x
+        regions.append((cursor, cursor + END))
+        cursor += END
+        for index, length in enumerate(lengths):
+            gates.append((cursor, cursor + length))
+            cursor += length
+            if index == len(lengths) - 1:
+                break
+            if index in breaks:
+                regions.append((cursor, cursor + END))
+                islands.append((start, cursor + END))
+                cursor += END + gap
+                start = cursor
+                regions.append((cursor, cursor + END))
+                cursor += END
+            else:
+                regions.append((cursor, cursor + JOINT))
+                cursor += JOINT
+        regions.append((cursor, cursor + END))
+        islands.append((start, cursor + END))
+        end = cursor + END
+
+        for x0, x1 in islands:
+            self.rect("diff.drawing", x0, y, x1, y + width)
+        implant = "nsdm.drawing" if kind == "n" else "psdm.drawing"
+        self.rect(implant, x - IMPLANT, y - IMPLANT, end + IMPLANT, y + width + IMPLANT)
+
+        spine = y + width + SPINE_GAP
+        for x0, x1 in gates:
+            self.rect("poly.drawing", x0, y - POLY_END, x1, spine + SPINE)
+        self.rect("poly.drawing", x, spine, end, spine + SPINE)
+        return {"regions": regions, "y0": y, "y1": y + width, "spine": spine + SPINE // 2, "top": spine + SPINE}
+
+    # poly contact on the spine
+    def gate_contact(self, x, y):
+        self.square("licon1.drawing", x, y, LICON)
+        self.square("npc.drawing", x, y, LICON + 200)
+        self.rect("li1.drawing", x - 115, y - LICON // 2 - LI_END, x + 115, y + LICON // 2 + LI_END)
+
+    def region_x(self, row, index):
+        x0, x1 = row["regions"][index]
+        return (x0 + x1) // 2
+
+
+# every region contacted and tied, gate included, to the li of a tap row
+def dummy(d, row, tap_y):
+    last = len(row["regions"]) - 1
+    mid = (row["y0"] + row["y1"]) // 2
+    xg = d.region_x(row, 0)
+    d.gate_contact(xg, row["spine"])
+    for index in range(last + 1):
+        d.column(d.region_x(row, index), row["y0"], row["y1"])
+    d.rect("li1.drawing", xg - LI_WIDTH // 2, mid - LI_WIDTH // 2, d.region_x(row, last) + LI_WIDTH // 2,
+           mid + LI_WIDTH // 2)
+    d.rect("li1.drawing", xg - LI_WIDTH // 2, min(mid, tap_y), xg + LI_WIDTH // 2, max(mid, tap_y))
+
+
+# a stack half on one strip, gate contact over its left end
+def stack_row(d, x, y, width, length, segments, kind, left, right, gate):
+    row = d.fingers(x, y, width, [length] * segments, kind)
+    last = len(row["regions"]) - 1
+    mid = (row["y0"] + row["y1"]) // 2
+    xg = d.region_x(row, 0)
+    d.gate_contact(xg, row["spine"])
+    d.column(xg, row["y0"], row["y1"])
+    d.column(d.region_x(row, last), row["y0"], row["y1"])
+    d.connect(left, xg, mid)
+    d.connect(right, d.region_x(row, last), mid)
+    d.connect(gate, xg, row["spine"])
+    return row
+
+
+# rows between tap rows, a dummy first and last; make(entry, y) draws one row
+def strip_array(d, x, y, kind, rail, span, entries, make, tapped=False):
+    tap = "p" if kind == "n" else "n"
+    if not tapped:
+        y = d.tap_row(rail, x, x + span, y, tap)
+    for entry in [None] + entries + [None]:
+        y += TAP_GAP
+        row = make(entry, y)
+        if entry is None:
+            dummy(d, row, row["top"] + TAP_GAP + TAP // 2)
+        y = d.tap_row(rail, x, x + span, row["top"] + TAP_GAP, tap)
+    return y
+
+
+def stacks(d, x, width, length, segments, kind, gate):
+    def make(entry, y):
+        if entry is None:
+            return d.fingers(x, y, width, [length] * segments, kind)
+        return stack_row(d, x, y, width, length, segments, kind, entry[0], entry[1], gate)
+    return make
+
+
+# parallel fingers, sources and drains alternating, each net on its own metal1 line
+def multi_row(d, x, y, width, length, count, kind, source, drain, gate):
+    row = d.fingers(x, y, width, [length] * count, kind)
+    low, high = y + width // 3 // 5 * 5, y + 2 * width // 3 // 5 * 5
+    for index in range(count + 1):
+        xc = d.region_x(row, index)
+        d.column(xc, row["y0"], row["y1"])
+        d.connect(*((source, xc, low) if index % 2 == 0 else (drain, xc, high)))
+    xg = d.region_x(row, 0)
+    d.gate_contact(xg, row["spine"])
+    d.connect(gate, xg, row["spine"])
+    return row
+
+
+def multis(d, x, width, length, count, kind):
+    def make(entry, y):
+        if entry is None:
+            return d.fingers(x, y, width, [length] * count, kind)
+        return multi_row(d, x, y, width, length, count, kind, *entry)
+    return make
+
+
+# single-finger devices on islands under one gate line, each terminal on a line of its own
+def island_row(d, x, y, width, length, pairs, kind, gate):
+    row = d.fingers(x, y, width, [length] * len(pairs), kind, breaks=range(len(pairs)))
+    d.gate_contact(d.region_x(row, 0), row["spine"])
+    d.connect(gate, d.region_x(row, 0), row["spine"])
+    step = min(700, (width - 800) // max(1, 2 * len(pairs) - 1) // 5 * 5)
+    for index, nets in enumerate(pairs):
+        for side, net in enumerate(nets):
+            xc = d.region_x(row, 2 * index + side)
+            d.column(xc, row["y0"], row["y1"])
+            d.connect(net, xc, row["y0"] + 400 + step * (2 * index + side))
+    return row
+
+
+def strip_span(length, segments):
+    return 2 * END + segments * length + (segments - 1) * JOINT
+
+
+def place_tracks(d, x, nets, step):
+    for index, net in enumerate(nets):
+        d.tracks[net] = x + step * index * TRACK_PITCH
+
+
+def write(d):
+    OUT.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(d.cell)
+    library.write_gds(OUT / f"{d.cell.name}.gds")
+    box = d.cell.bounding_box()
+    width, height = box[1][0] - box[0][0], box[1][1] - box[0][1]
+    print(f"{d.cell.name}: {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
+
+
+def mirror_bank():
+    nfet_w, nfet_l, nfet_segments = 0.75, 20, 10
+    ncas_w, ncas_l = 10, 2
+    pfet_w, pfet_l, pfet_segments = 1.5, 12.5, 8
+    pcas_w, pcas_l = 16, 4
+
+    d = Drawing("mirror_bank")
+    nhalf, phalf = nfet_segments // 2, pfet_segments // 2
+    nspan = strip_span(nm(nfet_l), nhalf)
+    pspan = strip_span(nm(pfet_l), phalf)
+    span = max(nspan, pspan)
+
+    # tracks either side of the arrays
+    left = ["VSS", "IIN", "sn1", "sn2", "sn3", "sn4", "ISNK1", "ISNK2", "pgate", "VDD", "sp1", "sp2", "ISRC"]
+    place_tracks(d, -1500, left, -1)
+    place_tracks(d, span + 1500, ["n1", "n2", "n3", "n4", "p1", "p2"], 1)
+
+    # nfet cascodes, one island each
+    y = d.tap_row("VSS", 0, span, 0, "p") + TAP_GAP
+    cascodes = [("sn1", "IIN"), ("sn2", "ISNK1"), ("sn3", "ISNK2"), ("sn4", "pgate")]
+    row = island_row(d, 0, y, nm(ncas_w), nm(ncas_l), cascodes, "n", "IIN")
+    y = d.tap_row("VSS", 0, span, row["top"] + TAP_GAP, "p")
+
+    # nfet stacks split in halves, ABCDDCBA between dummies
+    order = [1, 2, 3, 4, 4, 3, 2, 1]
+    seen = set()
+    entries = []
+    for unit in order:
+        if unit in seen:
+            entries.append(("VSS", f"n{unit}"))
+        else:
+            entries.append((f"sn{unit}", f"n{unit}"))
+        seen.add(unit)
+    make = stacks(d, 0, nm(nfet_w), nm(nfet_l), nhalf, "n", "IIN")
+    y = strip_array(d, 0, y, "n", "VSS", span, entries, make, tapped=True)
+
+    # pfet stacks in the well, ABBA between dummies
+    well_y = y + NWELL_NDIFF + 500
+    y = well_y + NWELL_PDIFF
+    entries = [("sp1", "p1"), ("sp2", "p2"), ("VDD", "p2"), ("VDD", "p1")]
+    make = stacks(d, 0, nm(pfet_w), nm(pfet_l), phalf, "p", "pgate")
+    y = strip_array(d, 0, y, "p", "VDD", span, entries, make)
+
+    # pfet cascodes
+    cascodes = [("sp1", "pgate"), ("sp2", "ISRC")]
+    row = island_row(d, 0, y + TAP_GAP, nm(pcas_w), nm(pcas_l), cascodes, "p", "pgate")
+    y = d.tap_row("VDD", 0, span, row["top"] + TAP_GAP, "n")
+    d.rect("nwell.drawing", -NWELL_PDIFF, well_y, span + NWELL_PDIFF, y + NWELL_PDIFF)
+
+    d.finish_tracks({"VDD", "VSS", "IIN", "ISRC", "ISNK1", "ISNK2"})
+    write(d)
+
+
+def ref_mos():
+    md_w, md_l, md_fingers = 3.5, 3.6, 8
+    mref_w, mref_l, mref_segments = 3.5, 10, 2
+    pattern = "ABBA"
+
+    d = Drawing("ref_mos")
+    md_span = strip_span(nm(md_l), 1)
+    mref_span = strip_span(nm(mref_l), mref_segments)
+    gap = 1000
+    span = md_span + gap + mref_span
+    place_tracks(d, -1500, ["VSS", "V1", "VCTAT"], -1)
+    place_tracks(d, span + 1500, ["VX"], 1)
+
+    # one md finger beside one mref stack a row; B rows are mirrored
+    y = d.tap_row("VSS", 0, span, 0, "p")
+    for index in range(-1, md_fingers + 1):
+        y += TAP_GAP
+        tap_below = y - TAP_GAP - TAP // 2
+        flipped = 0 <= index < md_fingers and pattern[index % len(pattern)] == "B"
+        md_x, mref_x = (mref_span + gap, 0) if flipped else (0, md_span + gap)
+        md = d.fingers(md_x, y, nm(md_w), [nm(md_l)], "n")
+        mref = d.fingers(mref_x, y, nm(mref_w), [nm(mref_l)] * mref_segments, "n")
+        top = max(md["top"], mref["top"])
+        if not 0 <= index < md_fingers:
+            dummy(d, md, top + TAP_GAP + TAP // 2)
+            dummy(d, mref, top + TAP_GAP + TAP // 2)
+            y = d.tap_row("VSS", 0, span, top + TAP_GAP, "p")
+            continue
+
+        # md as a diode, drain on the outer end and gate tied to it in li
+        height = nm(min(md_w, mref_w))
+        low, high = y + height * 3 // 10 // 5 * 5, y + height * 7 // 10 // 5 * 5
+        outer, inner = (1, 0) if flipped else (0, 1)
+        xd, xs = d.region_x(md, outer), d.region_x(md, inner)
+        d.gate_contact(xd, md["spine"])
+        bottom, _ = d.column(xd, md["y0"], md["y1"])
+        d.rect("li1.drawing", xd - LI_WIDTH // 2, bottom, xd + LI_WIDTH // 2, md["spine"])
+        d.connect("V1", xd, high)
+        _, source_top = d.column(xs, md["y0"], md["y1"])
+        d.rect("li1.drawing", xs - LI_WIDTH // 2, tap_below, xs + LI_WIDTH // 2, source_top)
+
+        # mref stack, drain on the outer end, source to the tap row below
+        last = len(mref["regions"]) - 1
+        outer, inner = (0, last) if flipped else (last, 0)
+        xd, xs = d.region_x(mref, outer), d.region_x(mref, inner)
+        d.column(xd, mref["y0"], mref["y1"])
+        d.connect("VX", xd, low)
+        _, source_top = d.column(xs, mref["y0"], mref["y1"])
+        d.rect("li1.drawing", xs - LI_WIDTH // 2, tap_below, xs + LI_WIDTH // 2, source_top)
+        xg = d.region_x(mref, 0)
+        d.gate_contact(xg, mref["spine"])
+        d.connect("VCTAT", xg, mref["spine"])
+        y = d.tap_row("VSS", 0, span, top + TAP_GAP, "p")
+
+    d.finish_tracks({"VX", "VCTAT", "V1", "VSS"})
+    write(d)
+
+
+def ctat_pair():
+    pair_w, pair_l, pair_fingers = 36, 6, 4
+    ncas_w, ncas_l = 4, 2
+    load_w, load_l, load_segments = 12, 12, 2
+    pcas_w, pcas_l = 4, 2
+
+    d = Drawing("ctat_pair")
+    finger = nm(pair_w) // pair_fingers
+    pair_span = strip_span(nm(pair_l), pair_fingers)
+    load_span = strip_span(nm(load_l), load_segments)
+    span = max(pair_span, load_span)
+    place_tracks(d, -1500, ["VSS", "V1", "VFB", "NCAS", "PCAS", "mir", "s13", "s14"], -1)
+    place_tracks(d, span + 1500, ["VDD", "TAIL", "d17", "d18", "VCTAT"], 1)
+
+    # input cascodes, 17 between the two of 18
+    y = d.tap_row("VSS", 0, span, 0, "p")
+    cascodes = [("d18", "VCTAT"), ("d17", "mir"), ("d18", "VCTAT")]
+    row = island_row(d, 0, y + TAP_GAP, nm(ncas_w), nm(ncas_l), cascodes, "n", "NCAS")
+    y = d.tap_row("VSS", 0, span, row["top"] + TAP_GAP, "p")
+
+    # input pair, 18 between the two halves of 17
+    entries = [("TAIL", "d17", "V1"), ("TAIL", "d18", "VFB"), ("TAIL", "d17", "V1")]
+    make = multis(d, 0, finger, nm(pair_l), pair_fingers, "n")
+    y = strip_array(d, 0, y, "n", "VSS", span, entries, make, tapped=True)
+
+    # pfet load stacks, 13 between the two of 14
+    well_y = y + NWELL_NDIFF + 500
+    entries = [("s14", "VDD"), ("s13", "VDD"), ("s14", "VDD")]
+    make = stacks(d, 0, nm(load_w), nm(load_l), load_segments, "p", "mir")
+    y = strip_array(d, 0, well_y + NWELL_PDIFF, "p", "VDD", span, entries, make)
+
+    # load cascodes
+    cascodes = [("s14", "VCTAT"), ("s13", "mir"), ("s14", "VCTAT")]
+    row = island_row(d, 0, y + TAP_GAP, nm(pcas_w), nm(pcas_l), cascodes, "p", "PCAS")
+    y = d.tap_row("VDD", 0, span, row["top"] + TAP_GAP, "n")
+    d.rect("nwell.drawing", -NWELL_PDIFF, well_y, span + NWELL_PDIFF, y + NWELL_PDIFF)
+
+    d.finish_tracks({"VDD", "VSS", "V1", "VFB", "VCTAT", "TAIL", "PCAS", "NCAS"})
+    write(d)
+
+
+if __name__ == "__main__":
+    mirror_bank()
+    ref_mos()
+    ctat_pair()
