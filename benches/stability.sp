@@ -26,7 +26,7 @@ Iloop_bias 0 xdut.xbias.gate2 dc 0 ac 0
 
 * seeds the operating point on the running solution with tt values
 * from the iout testbench, checked below against the settled transient
-.nodeset v(xdut.pb)=0.871 v(xdut.nb)=0.432 v(xdut.xbias.g)=0.830 v(xdut.pc)=0.872 v(xdut.v1)=0.430 v(xdut.vctat)=0.481 v(xdut.vx)=0.044
+.nodeset v(xdut.pb)=0.853 v(xdut.nb)=0.430 v(xdut.xbias.g)=0.852 v(xdut.pc)=0.859 v(xdut.v1)=0.331 v(xdut.vctat)=0.382 v(xdut.vx)=0.0439 v(xdut.pcas)=0.707 v(xdut.ncas)=0.719
 
 .control
 set num_threads=1
@@ -54,10 +54,10 @@ let rv_bias = 0
 let id_bias = 0
 
 save i(vsrc) v(xdut.pb) v(xdut.vctat) v(xdut.xctat.vfb) v(xdut.xcore.gate21) v(xdut.xcore.gate22) v(xdut.nb) v(xdut.xbias.gate2) i(v.xdut.xctat.vloop) i(v.xdut.xcore.vloop) i(v.xdut.xbias.vloop)
-tran 1u 4m 0 5u
-meas tran src avg i(vsrc) from=3.5m to=4m
-meas tran pb avg v(xdut.pb) from=3.5m to=4m
-meas tran vctat avg v(xdut.vctat) from=3.5m to=4m
+tran 1u 6m 0 5u
+meas tran src avg i(vsrc) from=5.5m to=6m
+meas tran pb avg v(xdut.pb) from=5.5m to=6m
+meas tran vctat avg v(xdut.vctat) from=5.5m to=6m
 let const.src_tran = src
 let const.pb_tran = pb
 let const.vctat_tran = vctat

@@ -23,11 +23,4 @@ XM14b_2 m14b_1 mir VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=
 XM13c mir PCAS s13 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM14ca VCTAT PCAS s14 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM14cb VCTAT PCAS s14 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wire loads
-Cw_d17 d17 VSS 2f
-Cw_d18 d18 VSS 2f
-Cw_s13 s13 VSS 2f
-Cw_s14 s14 VSS 2f
-Cw_mir mir VSS 5f
 .ends

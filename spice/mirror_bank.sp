@@ -15,8 +15,9 @@ XMN1_7 n1_6 IIN n1_7 VSS sky130_fd_pr__nfet_01v8 W=0.75 L=20 ad=0.2175 as=0.2175
 XMN1_8 n1_7 IIN n1_8 VSS sky130_fd_pr__nfet_01v8 W=0.75 L=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XMN1_9 n1_8 IIN n1_9 VSS sky130_fd_pr__nfet_01v8 W=0.75 L=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XMN1_10 n1_9 IIN VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-* w/l of 5 puts the cascode in weak inversion, VGS about 0.43 V at tt
-XMNC1 IIN IIN sn1 VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* w/l of 5 puts the cascode in weak inversion
+* short and narrow so that its drain couples little of a supply step into the output
+XMNC1 IIN IIN sn1 VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.5 ad=0.725 as=0.725 pd=6.08 ps=6.08
 
 * sink 1, same stack and cascode as the input
 XMN2_1 sn2 IIN n2_1 VSS sky130_fd_pr__nfet_01v8 W=0.75 L=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
@@ -29,7 +30,7 @@ XMN2_7 n2_6 IIN n2_7 VSS sky130_fd_pr__nfet_01v8 W=0.75 L=20 ad=0.2175 as=0.2175
 XMN2_8 n2_7 IIN n2_8 VSS sky130_fd_pr__nfet_01v8 W=0.75 L=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XMN2_9 n2_8 IIN n2_9 VSS sky130_fd_pr__nfet_01v8 W=0.75 L=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XMN2_10 n2_9 IIN VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XMNC2 ISNK1 IIN sn2 VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNC2 ISNK1 IIN sn2 VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.5 ad=0.725 as=0.725 pd=6.08 ps=6.08
 
 * sink 2
 XMN3_1 sn3 IIN n3_1 VSS sky130_fd_pr__nfet_01v8 W=0.75 L=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
@@ -42,7 +43,7 @@ XMN3_7 n3_6 IIN n3_7 VSS sky130_fd_pr__nfet_01v8 W=0.75 L=20 ad=0.2175 as=0.2175
 XMN3_8 n3_7 IIN n3_8 VSS sky130_fd_pr__nfet_01v8 W=0.75 L=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XMN3_9 n3_8 IIN n3_9 VSS sky130_fd_pr__nfet_01v8 W=0.75 L=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XMN3_10 n3_9 IIN VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XMNC3 ISNK2 IIN sn3 VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNC3 ISNK2 IIN sn3 VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.5 ad=0.725 as=0.725 pd=6.08 ps=6.08
 
 * copy into the pfet diode
 XMN4_1 sn4 IIN n4_1 VSS sky130_fd_pr__nfet_01v8 W=0.75 L=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
@@ -56,7 +57,7 @@ XMN4_8 n4_7 IIN n4_8 VSS sky130_fd_pr__nfet_01v8 W=0.75 L=20 ad=0.2175 as=0.2175
 XMN4_9 n4_8 IIN n4_9 VSS sky130_fd_pr__nfet_01v8 W=0.75 L=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XMN4_10 n4_9 IIN VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=20 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 * drain on pgate, which falls to about 0.4 V at 0 C and 1.6 V
-XMNC4 pgate IIN sn4 VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNC4 pgate IIN sn4 VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.5 ad=0.725 as=0.725 pd=6.08 ps=6.08
 
 * pfet diode
 * eight 1.5/12.5 segments give 150 um2 at gm/ID near 10
@@ -68,8 +69,8 @@ XMP1_5 p1_4 pgate p1_5 VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12.5 ad=0.435 as=0.43
 XMP1_6 p1_5 pgate p1_6 VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMP1_7 p1_6 pgate p1_7 VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMP1_8 p1_7 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* w/l of 4 for weak inversion, L=2 loses output resistance at ff, 70 C
-XMPC1 pgate pgate sp1 VDD sky130_fd_pr__pfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* w/l of 4 for weak inversion, small so that ISRC couples little to VDD
+XMPC1 pgate pgate sp1 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * source, same stack and cascode as the diode
 XMP2_1 sp2 pgate p2_1 VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -80,5 +81,5 @@ XMP2_5 p2_4 pgate p2_5 VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12.5 ad=0.435 as=0.43
 XMP2_6 p2_5 pgate p2_6 VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMP2_7 p2_6 pgate p2_7 VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMP2_8 p2_7 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=12.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMPC2 ISRC pgate sp2 VDD sky130_fd_pr__pfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPC2 ISRC pgate sp2 VDD sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends

@@ -1,6 +1,7 @@
 .subckt oguey_bias VDD VSS PB NB PCAS NCAS
 
-* pfet mirror, unit size so PB biases the unit source directly
+* pfet mirror, two 20/20 segments a side, sized for mismatch
+* every pfet copy on PB uses this unit
 XMp1_1 p1 PB mp1_1 VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMp1_2 mp1_1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMp1c NB PCAS p1 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -8,7 +9,7 @@ XMp2_1 p2 PB mp2_1 VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 
 XMp2_2 mp2_1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMp2c PB PCAS p2 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* m1 diode, unit size so NB biases the unit sink directly
+* m1 diode, 8/16 for mismatch
 XM1cas NB NCAS n1 VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM1 n1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -46,16 +47,14 @@ XMt14 tr13 g tr14 VSS sky130_fd_pr__nfet_01v8 W=0.9 L=20 ad=0.261 as=0.261 pd=2.
 XMt15 tr14 g tr15 VSS sky130_fd_pr__nfet_01v8 W=0.9 L=20 ad=0.261 as=0.261 pd=2.38 ps=2.38
 XMt16 tr15 g VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=20 ad=0.261 as=0.261 pd=2.38 ps=2.38
 
-* gate drive, three units in series give about 0.43 of Ibias
+* gate drive, one unit gives about Ibias
+* the gate line holds 580 um2 of long gates, so the drive sets how fast the loop settles
 XMf1_1 f1 PB mf1_1 VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMf1_2 mf1_1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMf2_1 f2 PB mf2_1 VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMf2_2 mf2_1 PB f1 VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMf3_1 f3 PB mf3_1 VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMf3_2 mf3_1 PB f2 VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMfc g PCAS f3 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMfc g PCAS f1 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* gate diode, 52 segments of W 0.6 in moderate inversion
+* gate diode, 24 segments of W 0.6 in moderate inversion
+* the count sets Ibias and its slope, the tempco is least near 24
 * same 0.55 to 1 um width bin as the triode, so both share one ute
 XMg1 g g gd1 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMg2 gd1 g gd2 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -80,35 +79,7 @@ XMg20 gd19 g gd20 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.
 XMg21 gd20 g gd21 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMg22 gd21 g gd22 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMg23 gd22 g gd23 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg24 gd23 g gd24 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg25 gd24 g gd25 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg26 gd25 g gd26 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg27 gd26 g gd27 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg28 gd27 g gd28 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg29 gd28 g gd29 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg30 gd29 g gd30 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg31 gd30 g gd31 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg32 gd31 g gd32 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg33 gd32 g gd33 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg34 gd33 g gd34 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg35 gd34 g gd35 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg36 gd35 g gd36 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg37 gd36 g gd37 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg38 gd37 g gd38 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg39 gd38 g gd39 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg40 gd39 g gd40 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg41 gd40 g gd41 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg42 gd41 g gd42 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg43 gd42 g gd43 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg44 gd43 g gd44 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg45 gd44 g gd45 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg46 gd45 g gd46 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg47 gd46 g gd47 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg48 gd47 g gd48 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg49 gd48 g gd49 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg50 gd49 g gd50 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg51 gd50 g gd51 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMg52 gd51 g VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMg24 gd23 g VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * ncas feed, four units in series give about 0.34 of Ibias
 XMnf1 nf1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -173,8 +144,6 @@ Cw_n2 n2 VSS 2f
 Cw_s s VSS 3f
 Cw_g g VSS 10f
 Cw_f1 f1 VSS 1f
-Cw_f2 f2 VSS 1f
-Cw_f3 f3 VSS 2f
 Cw_nf1 nf1 VSS 1f
 Cw_nf2 nf2 VSS 1f
 Cw_nf3 nf3 VSS 1f
@@ -223,34 +192,6 @@ Cw_gd20 gd20 VSS 1f
 Cw_gd21 gd21 VSS 1f
 Cw_gd22 gd22 VSS 1f
 Cw_gd23 gd23 VSS 1f
-Cw_gd24 gd24 VSS 1f
-Cw_gd25 gd25 VSS 1f
-Cw_gd26 gd26 VSS 1f
-Cw_gd27 gd27 VSS 1f
-Cw_gd28 gd28 VSS 1f
-Cw_gd29 gd29 VSS 1f
-Cw_gd30 gd30 VSS 1f
-Cw_gd31 gd31 VSS 1f
-Cw_gd32 gd32 VSS 1f
-Cw_gd33 gd33 VSS 1f
-Cw_gd34 gd34 VSS 1f
-Cw_gd35 gd35 VSS 1f
-Cw_gd36 gd36 VSS 1f
-Cw_gd37 gd37 VSS 1f
-Cw_gd38 gd38 VSS 1f
-Cw_gd39 gd39 VSS 1f
-Cw_gd40 gd40 VSS 1f
-Cw_gd41 gd41 VSS 1f
-Cw_gd42 gd42 VSS 1f
-Cw_gd43 gd43 VSS 1f
-Cw_gd44 gd44 VSS 1f
-Cw_gd45 gd45 VSS 1f
-Cw_gd46 gd46 VSS 1f
-Cw_gd47 gd47 VSS 1f
-Cw_gd48 gd48 VSS 1f
-Cw_gd49 gd49 VSS 1f
-Cw_gd50 gd50 VSS 1f
-Cw_gd51 gd51 VSS 1f
 Cw_nd1 nd1 VSS 1f
 Cw_nd2 nd2 VSS 1f
 Cw_nd3 nd3 VSS 1f

@@ -1,7 +1,7 @@
 .subckt ptat_core VDD VSS PCAS NCAS PC VX IOUT SENSE
 
 * pfet mirror, m21 side
-* 4/8 bias unit, so that PCAS from the bias block fits the PC line too
+* the bias block's pfet unit, so that PCAS fits the PC line too
 XP21_1 s21 PC p21_1 VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XP21_2 p21_1 PC VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XP21c gate21 PCAS s21 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -28,10 +28,13 @@ XM22b d22 gate22 VX VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 
 XM22c d22 gate22 VX VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM22d d22 gate22 VX VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* start-up sense on the mref branch
-* one m22 unit sinks a quarter of the branch current while SENSE is high
-* its drain rests at VX once the start-up capacitor is discharged, so it carries no current then
-XMsense SENSE gate22 VX VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* start-up sense on the mref branch, a quarter unit of m22 into the start-up mirror
+* its source on VX makes it see the m22 current, not gate22 alone
+* it always adds its share to mref, so IOUT is 4/4.25 of the mref current
+XMsense1 SENSE gate22 sn1 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsense2 sn1 gate22 sn2 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsense3 sn2 gate22 sn3 VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsense4 sn3 gate22 VX VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * loop break for the stability testbench, zero volts in operation
 Vloop gate22 gate21 0
