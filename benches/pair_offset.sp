@@ -11,9 +11,16 @@ Vloop vfb vctat 0
 * compensation, as on VCTAT in ctat_gen
 Cload vctat 0 1p
 
-* v1 from an md replica at 10 nA
+* v1 from an md replica at 10 nA, the eight fingers of ref_mos
 Iv1 vdd v1 10n
-XMd v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=28 L=3.6 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XMd1 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.05 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMd2 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.05 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMd3 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.05 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMd4 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.05 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMd5 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.05 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMd6 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.05 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMd7 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.05 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMd8 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.05 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * tail, 5 nA test current
 Itail tail 0 5n

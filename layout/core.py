@@ -7,6 +7,7 @@ import gdstk
 ROOT = Path(__file__).resolve().parent.parent
 TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech"
 OUT = ROOT / "build" / "gds"
+SPICE = ROOT / "spice"
 
 
 # layer numbers from the kit's klayout layer properties
@@ -71,6 +72,78 @@ TRACK_PITCH = 800
 
 def nm(value):
     return int(round(value * 1000 / 5)) * 5
+
+
+# device sizes from the leaf netlist, so a resized schematic redraws without edits
+class Netlist:
+    def __init__(self, cell):
+        self.ports, self.devices = [], {}
+        lines = (SPICE / f"{cell}.sp").read_text().splitlines()
+        for line in lines:
+            fields = line.split()
+            if not fields or fields[0].startswith("*"):
+                continue
+            if fields[0].lower() == ".subckt" and fields[1] == cell:
+                self.ports = fields[2:]
+            elif fields[0][0] in "Xx":
+                self.add(line, fields)
+            elif fields[0].lower() != ".ends":
+                raise ValueError(f"{cell}: no layout for netlist line: {line}")
+        if not self.ports or not self.devices:
+            raise ValueError(f"{cell}: no subcircuit with devices in {SPICE / cell}.sp")
+
+    def add(self, line, fields):
+        if len(fields) < 6 or "=" in "".join(fields[1:6]):
+            raise ValueError(f"unparsed device line: {line}")
+        params = {}
+        for field in fields[6:]:
+            key, _, value = field.partition("=")
+            params[key.lower()] = value
+        if "w" not in params or "l" not in params or "m" in params or "nf" in params:
+            raise ValueError(f"device line needs W and L and no m or nf: {line}")
+        drain, gate, source, body = fields[1:5]
+        self.devices[fields[0][1:]] = {
+            "drain": drain, "gate": gate, "source": source, "body": body, "model": fields[5],
+            "width": nm(float(params["w"])), "length": nm(float(params["l"]))}
+
+    # the segment below a joint: a net between exactly two alike devices, never a gate or a port
+    def below(self, device, net):
+        ends = [other for other in self.devices.values() if net in (other["drain"], other["source"])]
+        gates = [other for other in self.devices.values() if other["gate"] == net]
+        if len(ends) != 2 or gates or net in self.ports:
+            return None
+        other = ends[0] if ends[1] is device else ends[1]
+        alike = all(other[key] == device[key] for key in ("gate", "body", "model", "width", "length"))
+        return other if alike else None
+
+    # segments in series from the named one down through its joints
+    def stack(self, name):
+        segments = [self.devices[name]]
+        net = segments[0]["source"]
+        while (device := self.below(segments[-1], net)) is not None:
+            segments.append(device)
+            net = device["source"] if device["drain"] == net else device["drain"]
+        first = segments[0]
+        return {"width": first["width"], "length": first["length"], "segments": len(segments),
+                "drain": first["drain"], "gate": first["gate"], "source": net}
+
+    # stacks drawn as one unit must agree in size
+    def same(self, *names):
+        stacks = [self.stack(name) for name in names]
+        sizes = {(stack["width"], stack["length"], stack["segments"]) for stack in stacks}
+        if len(sizes) > 1:
+            raise ValueError(f"{', '.join(names)} are drawn alike and must have one size")
+        return stacks[0]
+
+    # every stack with the named one's terminals
+    def copies(self, name):
+        first = self.stack(name)
+        found = []
+        for other in self.devices:
+            stack = self.stack(other)
+            if all(stack[key] == first[key] for key in ("drain", "gate", "source")):
+                found.append(other)
+        return found
 
 
 class Drawing:
@@ -257,17 +330,75 @@ def multis(d, x, width, length, count, kind):
     return make
 
 
-# single-finger devices on islands under one gate line, each terminal on a line of its own
-def island_row(d, x, y, width, length, pairs, kind, gate):
-    row = d.fingers(x, y, width, [length] * len(pairs), kind, breaks=range(len(pairs)))
+# single-finger islands under one gate line, a dummy island at either end
+def islands(d, x, y, width, length, count, kind, gap=600):
+    island = strip_span(length, 1)
+    left = d.fingers(x, y, width, [length], kind)
+    row = d.fingers(x + island + gap, y, width, [length] * count, kind, breaks=range(count), gap=gap)
+    right = d.fingers(row["regions"][-1][1] + gap, y, width, [length], kind)
+    implant = "nsdm.drawing" if kind == "n" else "psdm.drawing"
+    d.rect(implant, x - IMPLANT, y - IMPLANT, right["regions"][-1][1] + IMPLANT, y + width + IMPLANT)
+    for end in (left, right):
+        dummy(d, end, row["top"] + TAP_GAP + TAP // 2)
+    return row
+
+
+# one device an island, each terminal on a line of its own
+def island_row(d, x, y, width, length, pairs, kind, gate, gap=600):
+    row = islands(d, x, y, width, length, len(pairs), kind, gap)
     d.gate_contact(d.region_x(row, 0), row["spine"])
     d.connect(gate, d.region_x(row, 0), row["spine"])
     step = min(700, (width - 800) // max(1, 2 * len(pairs) - 1) // 5 * 5)
+    if step < STUB + RULE["m1.2"]:
+        raise ValueError(f"islands of width {width} nm are too narrow for {2 * len(pairs)} terminal lines")
     for index, nets in enumerate(pairs):
         for side, net in enumerate(nets):
             xc = d.region_x(row, 2 * index + side)
             d.column(xc, row["y0"], row["y1"])
             d.connect(net, xc, row["y0"] + 400 + step * (2 * index + side))
+    return row
+
+
+# cascodes on islands, each pair (source, drain)
+# a drain on the gate net is tied up to the gate line in li, and an output drain gets a pad
+# over its own column, so the output net carries no line across the cell
+def cascode_row(d, x, y, width, length, pairs, kind, gate, outputs):
+    row = islands(d, x, y, width, length, len(pairs), kind)
+    terminals = [(2 * index + side, net) for index, nets in enumerate(pairs) for side, net in enumerate(nets)]
+    for region, _ in terminals:
+        bottom, top = d.column(d.region_x(row, region), row["y0"], row["y1"])
+
+    # diode drains onto the spine
+    diodes = [region for region, net in terminals if net == gate]
+    for region in diodes:
+        xc = d.region_x(row, region)
+        d.gate_contact(xc, row["spine"])
+        d.rect("li1.drawing", xc - LI_WIDTH // 2, bottom, xc + LI_WIDTH // 2, row["spine"])
+    if not diodes:
+        d.gate_contact(d.region_x(row, 0), row["spine"])
+    d.connect(gate, d.region_x(row, (diodes or [0])[0]), row["spine"])
+
+    # lines to the tracks, one level each
+    lines = [(region, net) for region, net in terminals if net != gate and net not in outputs]
+    low, high = bottom + MCON // 2, top - MCON // 2
+    step = min(700, (high - low) // max(1, len(lines) - 1) // 5 * 5)
+    if step < STUB + RULE["m1.2"]:
+        raise ValueError(f"islands of width {width} nm are too narrow for {len(lines)} terminal lines")
+    levels = [low + step * index for index in range(max(1, len(lines)))]
+    owners = {}
+    for level, (region, net) in zip(levels, lines):
+        d.connect(net, d.region_x(row, region), level)
+        owners[level] = region
+
+    # output pads, on a level that no line crosses at their column
+    for region, net in terminals:
+        if net not in outputs:
+            continue
+        free = [level for level in levels if owners.get(level, -1) < region]
+        if not free:
+            raise ValueError(f"no free level for the {net} pad")
+        d.tracks[net] = d.region_x(row, region)
+        d.connect(net, d.tracks[net], min(free, key=lambda level: owners.get(level, -1)))
     return row
 
 
@@ -291,26 +422,28 @@ def write(d):
 
 
 def mirror_bank():
-    nfet_w, nfet_l, nfet_segments = 0.75, 20, 10
-    ncas_w, ncas_l = 10, 2
-    pfet_w, pfet_l, pfet_segments = 1.5, 12.5, 8
-    pcas_w, pcas_l = 16, 4
+    netlist = Netlist("mirror_bank")
+    nfet = netlist.same("MN1_1", "MN2_1", "MN3_1", "MN4_1")
+    ncas = netlist.same("MNC1", "MNC2", "MNC3", "MNC4")
+    pfet = netlist.same("MP1_1", "MP2_1")
+    pcas = netlist.same("MPC1", "MPC2")
+    if nfet["segments"] % 2 or pfet["segments"] % 2:
+        raise ValueError("mirror_bank: stacks are drawn in halves and need an even segment count")
 
     d = Drawing("mirror_bank")
-    nhalf, phalf = nfet_segments // 2, pfet_segments // 2
-    nspan = strip_span(nm(nfet_l), nhalf)
-    pspan = strip_span(nm(pfet_l), phalf)
+    nhalf, phalf = nfet["segments"] // 2, pfet["segments"] // 2
+    nspan = strip_span(nfet["length"], nhalf)
+    pspan = strip_span(pfet["length"], phalf)
     span = max(nspan, pspan)
 
     # tracks either side of the arrays
-    left = ["VSS", "IIN", "sn1", "sn2", "sn3", "sn4", "ISNK1", "ISNK2", "pgate", "VDD", "sp1", "sp2", "ISRC"]
-    place_tracks(d, -1500, left, -1)
+    place_tracks(d, -1500, ["VSS", "IIN", "sn1", "sn2", "sn3", "sn4", "pgate", "VDD", "sp1", "sp2"], -1)
     place_tracks(d, span + 1500, ["n1", "n2", "n3", "n4", "p1", "p2"], 1)
 
-    # nfet cascodes, one island each
+    # nfet cascodes, one island each, the sinks at the far end from the tracks
     y = d.tap_row("VSS", 0, span, 0, "p") + TAP_GAP
-    cascodes = [("sn1", "IIN"), ("sn2", "ISNK1"), ("sn3", "ISNK2"), ("sn4", "pgate")]
-    row = island_row(d, 0, y, nm(ncas_w), nm(ncas_l), cascodes, "n", "IIN")
+    cascodes = [("sn1", "IIN"), ("sn4", "pgate"), ("sn2", "ISNK1"), ("sn3", "ISNK2")]
+    row = cascode_row(d, 0, y, ncas["width"], ncas["length"], cascodes, "n", "IIN", {"ISNK1", "ISNK2"})
     y = d.tap_row("VSS", 0, span, row["top"] + TAP_GAP, "p")
 
     # nfet stacks split in halves, ABCDDCBA between dummies
@@ -323,19 +456,19 @@ def mirror_bank():
         else:
             entries.append((f"sn{unit}", f"n{unit}"))
         seen.add(unit)
-    make = stacks(d, 0, nm(nfet_w), nm(nfet_l), nhalf, "n", "IIN")
+    make = stacks(d, 0, nfet["width"], nfet["length"], nhalf, "n", "IIN")
     y = strip_array(d, 0, y, "n", "VSS", span, entries, make, tapped=True)
 
     # pfet stacks in the well, ABBA between dummies
     well_y = y + NWELL_NDIFF + 500
     y = well_y + NWELL_PDIFF
     entries = [("sp1", "p1"), ("sp2", "p2"), ("VDD", "p2"), ("VDD", "p1")]
-    make = stacks(d, 0, nm(pfet_w), nm(pfet_l), phalf, "p", "pgate")
+    make = stacks(d, 0, pfet["width"], pfet["length"], phalf, "p", "pgate")
     y = strip_array(d, 0, y, "p", "VDD", span, entries, make)
 
     # pfet cascodes
     cascodes = [("sp1", "pgate"), ("sp2", "ISRC")]
-    row = island_row(d, 0, y + TAP_GAP, nm(pcas_w), nm(pcas_l), cascodes, "p", "pgate")
+    row = cascode_row(d, 0, y + TAP_GAP, pcas["width"], pcas["length"], cascodes, "p", "pgate", {"ISRC"})
     y = d.tap_row("VDD", 0, span, row["top"] + TAP_GAP, "n")
     d.rect("nwell.drawing", -NWELL_PDIFF, well_y, span + NWELL_PDIFF, y + NWELL_PDIFF)
 
@@ -344,13 +477,19 @@ def mirror_bank():
 
 
 def ref_mos():
-    md_w, md_l, md_fingers = 3.5, 3.6, 8
-    mref_w, mref_l, mref_segments = 3.5, 10, 2
+    netlist = Netlist("ref_mos")
+    fingers = netlist.copies("Md1")
+    md = netlist.same(*fingers)
+    references = netlist.copies("Mref1a")
+    mref = netlist.same(*references)
     pattern = "ABBA"
+    if md["segments"] != 1 or len(references) != len(fingers) or len(fingers) % len(pattern):
+        raise ValueError("ref_mos: each md finger needs an mref stack beside it, in whole ABBA groups")
 
     d = Drawing("ref_mos")
-    md_span = strip_span(nm(md_l), 1)
-    mref_span = strip_span(nm(mref_l), mref_segments)
+    md_fingers = len(fingers)
+    md_span = strip_span(md["length"], 1)
+    mref_span = strip_span(mref["length"], mref["segments"])
     gap = 1000
     span = md_span + gap + mref_span
     place_tracks(d, -1500, ["VSS", "V1", "VCTAT"], -1)
@@ -363,38 +502,38 @@ def ref_mos():
         tap_below = y - TAP_GAP - TAP // 2
         flipped = 0 <= index < md_fingers and pattern[index % len(pattern)] == "B"
         md_x, mref_x = (mref_span + gap, 0) if flipped else (0, md_span + gap)
-        md = d.fingers(md_x, y, nm(md_w), [nm(md_l)], "n")
-        mref = d.fingers(mref_x, y, nm(mref_w), [nm(mref_l)] * mref_segments, "n")
-        top = max(md["top"], mref["top"])
+        diode = d.fingers(md_x, y, md["width"], [md["length"]], "n")
+        stack = d.fingers(mref_x, y, mref["width"], [mref["length"]] * mref["segments"], "n")
+        top = max(diode["top"], stack["top"])
         if not 0 <= index < md_fingers:
-            dummy(d, md, top + TAP_GAP + TAP // 2)
-            dummy(d, mref, top + TAP_GAP + TAP // 2)
+            dummy(d, diode, top + TAP_GAP + TAP // 2)
+            dummy(d, stack, top + TAP_GAP + TAP // 2)
             y = d.tap_row("VSS", 0, span, top + TAP_GAP, "p")
             continue
 
         # md as a diode, drain on the outer end and gate tied to it in li
-        height = nm(min(md_w, mref_w))
+        height = min(md["width"], mref["width"])
         low, high = y + height * 3 // 10 // 5 * 5, y + height * 7 // 10 // 5 * 5
         outer, inner = (1, 0) if flipped else (0, 1)
-        xd, xs = d.region_x(md, outer), d.region_x(md, inner)
-        d.gate_contact(xd, md["spine"])
-        bottom, _ = d.column(xd, md["y0"], md["y1"])
-        d.rect("li1.drawing", xd - LI_WIDTH // 2, bottom, xd + LI_WIDTH // 2, md["spine"])
+        xd, xs = d.region_x(diode, outer), d.region_x(diode, inner)
+        d.gate_contact(xd, diode["spine"])
+        bottom, _ = d.column(xd, diode["y0"], diode["y1"])
+        d.rect("li1.drawing", xd - LI_WIDTH // 2, bottom, xd + LI_WIDTH // 2, diode["spine"])
         d.connect("V1", xd, high)
-        _, source_top = d.column(xs, md["y0"], md["y1"])
+        _, source_top = d.column(xs, diode["y0"], diode["y1"])
         d.rect("li1.drawing", xs - LI_WIDTH // 2, tap_below, xs + LI_WIDTH // 2, source_top)
 
         # mref stack, drain on the outer end, source to the tap row below
-        last = len(mref["regions"]) - 1
+        last = len(stack["regions"]) - 1
         outer, inner = (0, last) if flipped else (last, 0)
-        xd, xs = d.region_x(mref, outer), d.region_x(mref, inner)
-        d.column(xd, mref["y0"], mref["y1"])
+        xd, xs = d.region_x(stack, outer), d.region_x(stack, inner)
+        d.column(xd, stack["y0"], stack["y1"])
         d.connect("VX", xd, low)
-        _, source_top = d.column(xs, mref["y0"], mref["y1"])
+        _, source_top = d.column(xs, stack["y0"], stack["y1"])
         d.rect("li1.drawing", xs - LI_WIDTH // 2, tap_below, xs + LI_WIDTH // 2, source_top)
-        xg = d.region_x(mref, 0)
-        d.gate_contact(xg, mref["spine"])
-        d.connect("VCTAT", xg, mref["spine"])
+        xg = d.region_x(stack, 0)
+        d.gate_contact(xg, stack["spine"])
+        d.connect("VCTAT", xg, stack["spine"])
         y = d.tap_row("VSS", 0, span, top + TAP_GAP, "p")
 
     d.finish_tracks({"VX", "VCTAT", "V1", "VSS"})
@@ -402,15 +541,19 @@ def ref_mos():
 
 
 def ctat_pair():
-    pair_w, pair_l, pair_fingers = 36, 6, 4
-    ncas_w, ncas_l = 4, 2
-    load_w, load_l, load_segments = 12, 12, 2
-    pcas_w, pcas_l = 4, 2
+    netlist = Netlist("ctat_pair")
+    pair = netlist.same("M17a", "M17b", "M18")
+    ncas = netlist.same("M17c", "M18ca", "M18cb")
+    load = netlist.same("M13_1", "M14a_1", "M14b_1")
+    pcas = netlist.same("M13c", "M14ca", "M14cb")
+    pair_fingers = 4
+    if pair["segments"] != 1 or pair["width"] % (5 * pair_fingers):
+        raise ValueError(f"ctat_pair: the pair is drawn as {pair_fingers} parallel fingers on the 5 nm grid")
 
     d = Drawing("ctat_pair")
-    finger = nm(pair_w) // pair_fingers
-    pair_span = strip_span(nm(pair_l), pair_fingers)
-    load_span = strip_span(nm(load_l), load_segments)
+    finger = pair["width"] // pair_fingers
+    pair_span = strip_span(pair["length"], pair_fingers)
+    load_span = strip_span(load["length"], load["segments"])
     span = max(pair_span, load_span)
     place_tracks(d, -1500, ["VSS", "V1", "VFB", "NCAS", "PCAS", "mir", "s13", "s14"], -1)
     place_tracks(d, span + 1500, ["VDD", "TAIL", "d17", "d18", "VCTAT"], 1)
@@ -418,23 +561,23 @@ def ctat_pair():
     # input cascodes, 17 between the two of 18
     y = d.tap_row("VSS", 0, span, 0, "p")
     cascodes = [("d18", "VCTAT"), ("d17", "mir"), ("d18", "VCTAT")]
-    row = island_row(d, 0, y + TAP_GAP, nm(ncas_w), nm(ncas_l), cascodes, "n", "NCAS")
+    row = island_row(d, 0, y + TAP_GAP, ncas["width"], ncas["length"], cascodes, "n", "NCAS")
     y = d.tap_row("VSS", 0, span, row["top"] + TAP_GAP, "p")
 
     # input pair, 18 between the two halves of 17
     entries = [("TAIL", "d17", "V1"), ("TAIL", "d18", "VFB"), ("TAIL", "d17", "V1")]
-    make = multis(d, 0, finger, nm(pair_l), pair_fingers, "n")
+    make = multis(d, 0, finger, pair["length"], pair_fingers, "n")
     y = strip_array(d, 0, y, "n", "VSS", span, entries, make, tapped=True)
 
     # pfet load stacks, 13 between the two of 14
     well_y = y + NWELL_NDIFF + 500
     entries = [("s14", "VDD"), ("s13", "VDD"), ("s14", "VDD")]
-    make = stacks(d, 0, nm(load_w), nm(load_l), load_segments, "p", "mir")
+    make = stacks(d, 0, load["width"], load["length"], load["segments"], "p", "mir")
     y = strip_array(d, 0, well_y + NWELL_PDIFF, "p", "VDD", span, entries, make)
 
     # load cascodes
     cascodes = [("s14", "VCTAT"), ("s13", "mir"), ("s14", "VCTAT")]
-    row = island_row(d, 0, y + TAP_GAP, nm(pcas_w), nm(pcas_l), cascodes, "p", "PCAS")
+    row = island_row(d, 0, y + TAP_GAP, pcas["width"], pcas["length"], cascodes, "p", "PCAS")
     y = d.tap_row("VDD", 0, span, row["top"] + TAP_GAP, "n")
     d.rect("nwell.drawing", -NWELL_PDIFF, well_y, span + NWELL_PDIFF, y + NWELL_PDIFF)
 
