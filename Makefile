@@ -6,7 +6,7 @@ CONFIG := signoff/kaobi.toml
 VENV := build/venv
 BENCHES := iout tempco line startup power stability
 
-.PHONY: all typical tables budget sim test layout plots-layout signoff ci clean
+.PHONY: all typical tables budget sim test layout plots-layout signoff ci clean mismatch-breakdown mc300 crossings
 
 all: typical
 
@@ -46,6 +46,41 @@ signoff:
 
 ci:
 	bash .ci/run
+
+# threshold-mismatch breakdown of the first cut and the current schematics, outside CI
+# 9.7 is the first cut's mismatch row over 30 samples, recorded at commit 252aea0
+# signoff sim exits non-zero on a missed row, so its status is only printed, and the script fails on a missing figure
+MISMATCH_OUT := build/mismatch
+mismatch-breakdown:
+	signoff sim $(CONFIG) iout --corner tt --samples 30 --schematic -j 2 --out $(MISMATCH_OUT)/mc30 || echo "signoff sim exit $$?"
+	$(PYTHON) tools/mismatch_breakdown.py --first-cut 252aea0 --first-cut-sampled 9.7 \
+	  --sampled $(MISMATCH_OUT)/mc30/spec/values.csv --work $(MISMATCH_OUT)
+
+# long mismatch run at tt, outside CI, with the drawn leaves from their layouts
+MC_SAMPLES ?= 300
+MC300_OUT := build/mc300
+MC300_RUN = signoff sim $(CONFIG) iout --corner tt --samples $(MC_SAMPLES) -j 2 --out $(MC300_OUT)
+mc300: layout
+	$(PYTHON) tools/mc_summary.py stamp --target "mc300 MC_SAMPLES=$(MC_SAMPLES)" build/mc300.json -- $(MC300_RUN)
+	$(MC300_RUN) || echo "signoff sim exit $$?"
+	$(PYTHON) tools/mc_summary.py summary build/mc300.json $(MC300_OUT) doc/mc300.rst
+
+# every testbench at every crossing corner, outside CI, two single-core runs at a time
+CROSSINGS_CONFIG := signoff/outside_ci/crossings.toml
+CROSSINGS_OUT := build/crossings
+CROSSING_BENCHES ?= $(shell $(PYTHON) tools/crossings.py benches $(CROSSINGS_CONFIG))
+CROSSING_CORNERS ?= $(shell $(PYTHON) tools/crossings.py corners $(CROSSINGS_CONFIG))
+crossings: layout
+	rm -rf $(CROSSINGS_OUT)
+	$(PYTHON) tools/mc_summary.py stamp --target crossings $(CROSSINGS_OUT)/stamp.json -- \
+	  signoff sim $(CROSSINGS_CONFIG) BENCH --corner CORNER --samples 0 -j 1 --out $(CROSSINGS_OUT)/BENCH/CORNER
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done | \
+	  xargs -P 2 -n 2 sh -c 'start=$$(date +%s); \
+	    signoff sim $(CROSSINGS_CONFIG) $$0 --corner $$1 --samples 0 -j 1 --out $(CROSSINGS_OUT)/$$0/$$1 \
+	      > $(CROSSINGS_OUT)/$$0.$$1.log 2>&1; \
+	    echo "$$? $$start $$(date +%s)" > $(CROSSINGS_OUT)/$$0.$$1.status'
+	$(PYTHON) tools/crossings.py summary $(CROSSINGS_CONFIG) $(CROSSINGS_OUT)/stamp.json $(CROSSINGS_OUT) \
+	  doc/crossings.rst --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS)
 
 clean:
 	rm -rf build

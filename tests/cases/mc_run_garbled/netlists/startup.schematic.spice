@@ -1,0 +1,2 @@
+.subckt startup VDD VSS PB PC SENSE
+.ends

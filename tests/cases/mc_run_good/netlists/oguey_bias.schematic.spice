@@ -1,0 +1,2 @@
+.subckt oguey_bias VDD VSS PB NB PCAS NCAS
+.ends
