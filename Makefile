@@ -4,7 +4,7 @@ CORNER ?= tt
 TABLES ?= tables
 CONFIG := signoff/kaobi.toml
 VENV := build/venv
-BENCHES := iout tempco line startup power stability
+BENCHES := iout tempco line startup startup_ramp1ms startup_ramp10ms step power stability
 
 .PHONY: all typical tables budget sim test layout plots-layout signoff ci clean mismatch-breakdown mc300 crossings
 
@@ -16,7 +16,7 @@ $(VENV)/bin/python:
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest numpy gdstk
 
 # typical characterisation, every testbench at tt
-typical: tables budget
+typical: tables budget layout
 	for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/typical/$$bench || exit 1; \
 	done

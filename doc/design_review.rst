@@ -107,3 +107,83 @@ or in a testbench, and the last column names the run that covers it.
        end of the run while the injector still passes more than 100 pA.
        The release time is a row of its own.
      - startup and startup_release
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read a second time against the specification, with
+single-corner runs of a per-device threshold sensitivity, the tempco at the
+crossings, a held supply step and slow supply ramps. Its findings carry the
+numbers C1 to C8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - sigma/mu of the source output was 9.7% over 30 samples against 3%.
+       By sensitivity the PB diode Mp2 gave most of it, then Md, the core's
+       P22 and P23 and the CTAT pair.
+     - misses mismatch
+     - Each device's area follows its sensitivity times its threshold
+       coefficient (see Mismatch breakdown). The Oguey mirror and its copies
+       are two 20/20 segments a side, M1 and M2 are 8/16 units, Md is eight
+       fingers at Mref's width, each beside an Mref stack of its own, and the
+       CTAT pair and load are three times wider.
+     - mismatch row; Mismatch breakdown; 300-sample run
+   * - C2
+     - The follower's loop break sat inside ctat_pair, which a layout cannot
+       hold.
+     - blocks LVS and the pm rows on extraction
+     - ctat_pair takes VFB as a port and Vloop sits in ctat_gen.
+     - pm rows on the extracted core; LVS of ctat_pair
+   * - C3
+     - sf and fs were the worst process corners and no row ran them.
+     - costs accuracy margin
+     - Md's fingers take Mref's width, and every testbench runs at the
+       crossings outside CI (see Crossing runs).
+     - crossing runs
+   * - C4
+     - The drawn core holds only part of the output variance, and the
+       gradients of oguey_bias and ptat_core are bounded by nothing.
+     - costs matching on silicon
+     - oguey_bias and ptat_core are to be drawn after the specification is
+       built. Not done yet.
+     - later drawn leaves
+   * - C5
+     - A supply step of 0.35 V in 1 us lifted every output by about 25%.
+     - a receiver's bias jumps when its radio keys up
+     - With the resized gate lines the held shift after the edge is below 2%.
+       What remained was displacement current through the output cascodes'
+       drains during the 1 us edge. The bank's cascodes are now small
+       (nfet 2.5/0.5, pfet 4/1), which holds the worst excursion near 7%.
+     - step rows at every corner
+   * - C6
+     - The injector was fed by a capacitor from VDD and fired only on a fast
+       ramp.
+     - misses start-up from a soft start
+     - The injector drive is a DC path. A node held low from power-up turns
+       on a pfet that feeds a diode, and the injectors mirror it. A quarter
+       M22 unit on the Mref branch, through a mirror of gain ten, lifts that
+       node once its current passes a copy of about a thousandth of the
+       drive, and the drive then turns off.
+     - startup_ramp1ms and startup_ramp10ms rows at every corner
+   * - C7
+     - pm_bias and pm_ptat print 180 by convention and hide how close each
+       return ratio comes to one.
+     - hides margin
+     - The stability testbench prints T(0) and the peak return ratio of both
+       beta-multipliers at every corner, and the README gives them beside
+       the rows.
+     - stability testbench figures
+   * - C8
+     - VX is 43.9 mV, not UT ln 4, so a model built on (1 - 1/n) starts
+       9% off.
+     - misses the model row at first fit
+     - The model is to take VX from the core's block run. Not built yet.
+     - model row

@@ -55,6 +55,53 @@ Circuit
        20 kHz.
      - 1 pF of MIM on VCTAT moves the crossing to 9 kHz and gives 68 degrees
        at every corner.
+   * - After the resize the output was still 16% high 2 ms after a 10 us
+       ramp at tt (t90 2.4 ms), settling with a mode of about 1 ms.
+     - The triode gate node carried about 900 um2 of long gates (7.7 pF)
+       against a gate drive of 0.43 Ibias. Extra capacitance on that node
+       alone slowed the mode in proportion, while 4 pF on PC or a second
+       MIM on VCTAT changed nothing.
+     - The gate drive is one pfet unit (about Ibias) and the gate diode 24
+       segments in place of 52, at the same current density. The mode is
+       now about 0.4 ms.
+   * - With the faster gate drive the box tempco rose from 117 to 650 ppm/C
+       at tt.
+     - The Oguey slope moves with the length of the gate-diode stack, and
+       Md cannot take it back: at L under 2 um it falls into the next length
+       bin, where a shorter Md raises the slope (1350 ppm/C at 1.5 um).
+     - The gate diode count sets the slope (least near 24 segments) and the
+       Mref segment length, 6.4 um, trims the output back to 10 nA.
+   * - A DC start-up whose sense device had its source on VSS released at
+       VDD near 1.2 V on a 10 ms ramp at ff, 70 C, and the loops then fell
+       to 0.07 nA and stayed there.
+     - The PTAT loop ran on its own with Mref off (VCTAT at 20 mV) and VX
+       at 0.6 V, so gate22 stood at 1.07 V and a sense device from VSS
+       conducted strongly.
+     - The sense device sits on VX like M22, so it carries current only with
+       the Mref branch running, and release needs that current to pass a
+       copy of the drive.
+   * - The supply step moved the outputs by about 26% during its 1 us edge
+       and by under 2% after it.
+     - Displacement current through the drain junction and gate overlap of
+       the bank's output cascodes (W 16/L 4 pfet, W 10/L 2 nfet), about
+       6.6 fF at 0.35 V/us.
+     - Cascodes of the same W/L but a quarter of the size. The source's
+       cascode at L = 1 um has less output resistance at ff, 70 C than the
+       earlier L = 4 um, and the line rows still hold.
+   * - Mismatch by sensitivity stayed at 2.82% after the resize, against a
+       design target of 2.4% (the row's 3% over 30 samples is met at 2.86% on
+       the schematic and 2.96% with the drawn leaves extracted).
+     - The PB diode Mp2 (1.41%) and Md (1.20%) remain the largest terms.
+       Md and Mref doubled to 16 fingers with the bank's pfet stacks doubled
+       gave 2.63% by sensitivity but 3.18% over the 30 samples. Doubling the
+       PB line as well (Mp1, Mp2, the gate drive, Mb1, the ncas feed) with M1
+       and M2 gave 2.31% and 2.72% over 30 samples, but start-up t90 at ss,
+       0 C then rose to 1.96 to 2.11 ms for every injector size tried (PB
+       then holds about 8,000 um2 of gates, and an injector strong enough to
+       slew it overcharges the triode gate node). Injecting from PB into NB
+       in place of VSS never started the Oguey.
+     - Not fixed. The design stays at 2.82% by sensitivity. A start-up that
+       bounds the triode gate node's charge would allow the larger PB line.
 
 Testbenches
 -----------
@@ -95,3 +142,8 @@ Testbenches
      - Each ngspice analysis opens a new plot, and vectors made by let stay
        in the old one.
      - Sweep state is kept in the const plot.
+   * - A variant with its gate-drive units removed failed its operating
+       point at ss, 0 C with a singular matrix.
+     - The wire loads of the removed joints were left on nodes with nothing
+       else attached.
+     - Each wire load goes with the joint it belongs to.
