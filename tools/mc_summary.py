@@ -13,6 +13,8 @@ import sys
 import time
 from pathlib import Path
 
+import mismatch_breakdown as breakdown
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = "iout"
 OUTPUTS = [("ISRC", "iout_na"), ("ISNK1", "isnk1_na"), ("ISNK2", "isnk2_na")]
@@ -66,18 +68,10 @@ def read_stamp(path):
 
 def parse_printed(text, names):
     """Values that a deck printed as 'name = number', each exactly once."""
-    values = {}
-    for name in names:
-        lines = re.findall(rf"^{re.escape(name)}\s*=\s*(.*)$", text, re.M)
-        if len(lines) != 1:
-            raise SummaryError(f"{name} printed {len(lines)} times, once expected")
-        try:
-            values[name] = float(lines[0].strip())
-        except ValueError:
-            raise SummaryError(f"{name} unreadable: {lines[0].strip()!r}") from None
-        if not math.isfinite(values[name]):
-            raise SummaryError(f"{name} is {lines[0].strip()}")
-    return values
+    try:
+        return breakdown.parse_printed(text, names)
+    except breakdown.BreakdownError as error:
+        raise SummaryError(str(error)) from None
 
 
 def read_rows(values_csv):
@@ -168,12 +162,7 @@ def summarize(run):
             "schematic": schematic, "extracted": extracted}
 
 
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}".rstrip())
-        lines += [f"     - {cell}".rstrip() for cell in row[1:]]
-    return lines + [""]
+table = breakdown.table
 
 
 def render(summary, stamp, elapsed):
