@@ -7,7 +7,8 @@ one 10 nA source and two matched 10 nA sinks from a 1.6 to 1.95 V supply over
 
 A reference nfet, Mref, runs in subthreshold triode. Its gate sits at VCTAT,
 the gate voltage of a diode Md plus the built-in offset of a differential pair
-in unity feedback, and its drain at VX = UT ln 4 from a beta-multiplier. The
+in unity feedback, and its drain at VX, about 44 mV at 27 C, from a
+beta-multiplier. The
 current through Mref is then a fixed multiple of the bias current of an
 Oguey-type reference, with mobility, thermal voltage and threshold cancelled.
 The remaining temperature slope of the bias is cancelled by the threshold
@@ -20,63 +21,112 @@ slope difference between a short Md and a long Mref of the same flavour.
                               v                         v
                           ctat_gen                  ptat_core --IIN--> mirror_bank --> ISRC
                      V1 = VGS(Md), VCTAT           M21:M22 = 1:4                   --> ISNK1
-                              |                    VX = UT ln 4                    --> ISNK2
+                              |                    VX about 44 mV                  --> ISNK2
                               +---> ref_mos <------+
                                    Md, Mref
- startup: injects into PB and PC at power-up, released by a sense device on the Mref branch
+ startup: injects into PB and PC from a DC condition, released by a sense device on the Mref branch
 ```
 
 | Block | Ports | Function |
 |---|---|---|
 | oguey_bias | VDD VSS PB NB PCAS NCAS | weak-inversion pair with a stacked triode nfet, gate drive, cascode biases |
 | ctat_gen | VDD VSS PB NB PCAS NCAS V1 VCTAT | copy of Ibias into Md, pair tail, 1 pF on VCTAT |
-| ctat_pair | VDD VSS V1 VCTAT TAIL PCAS NCAS | M17, M18, pfet load M13, M14 and their cascodes |
+| ctat_pair | VDD VSS V1 VFB VCTAT TAIL PCAS NCAS | M17, M18, pfet load M13, M14 and their cascodes |
 | ref_mos | VX VCTAT V1 VSS | Md and Mref |
 | ptat_core | VDD VSS PCAS NCAS PC VX IOUT SENSE | beta-multiplier with Mref as its degeneration, copy to the bank, start-up sense |
 | mirror_bank | VDD VSS IIN ISRC ISNK1 ISNK2 | stacked diodes, cascoded source and sinks |
-| startup | VDD VSS PB PC SENSE | capacitor-coupled injectors |
+| startup | VDD VSS PB PC SENSE | injectors driven while the sensed Mref current is below a threshold |
 | kaobi | VDD VSS ISRC ISNK1 ISNK2 | top level |
 
-Zero-volt sources in oguey_bias, ctat_pair and ptat_core (Vloop) and in
+Zero-volt sources in oguey_bias, ctat_gen and ptat_core (Vloop) and in
 startup (Vinj) are probe points for the testbenches and carry no signal.
+ctat_pair takes the follower's feedback on VFB, so that the drawn pair holds
+no source and the loop break sits in ctat_gen.
 
 ctat_pair carries the cascodes of its inputs and load, so it takes PCAS and
 NCAS in place of a mirror port, and ptat_core has two ports more than first
-planned: IOUT feeds the bank and SENSE discharges the start-up capacitor.
+planned: IOUT feeds the bank, and SENSE carries a quarter M22 unit's current
+from the Mref branch into the start-up's sense mirror.
 
 ## Results
 
-Every figure below comes from the schematic (SPICE netlists with junction
-areas and estimated wire loads, no layout) in one `signoff run
-signoff/kaobi.toml`. The typical corner is tt, 1.8 V, 27 C; the worst case is
-taken over tt, ss_cold (ss, 1.6 V, 0 C) and ff_hot (ff, 1.95 V, 70 C).
+Every figure below comes from one `signoff run signoff/kaobi.toml` at commit
+6417b45, with ref_mos, ctat_pair and mirror_bank simulated from their
+extracted layouts (Magic, capacitance only) and the other blocks from their
+schematics (junction areas and estimated wire loads). The typical corner is tt,
+1.8 V, 27 C. The worst case is taken over tt, ss_cold (ss, 1.6 V, 0 C) and
+ff_hot (ff, 1.95 V, 70 C). Rows marked as the project's own are not in the
+specification.
 
 | Figure | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| Worst output against 10 nA (iout) | 2% at tt | 0.018% | | |
-| Worst output against 10 nA, 0/27/70 C and 1.6/1.8/1.95 V | 12.5% | 1.14% | 6.82% | ff_hot, 0 C, 1.6 V |
-| Output after power-up against 10 nA | 12.5% | 0.04% | 4.78% | ff_hot |
-| Box temperature coefficient, 0 to 70 C | 500 ppm/C | 148 ppm/C | 294 ppm/C | ff_hot |
-| Source sigma/mu, 30 samples | 3% | 9.7% | | unmet |
-| Sink-to-sink sigma, 30 samples | 1% | 0.55% | | |
-| Line sensitivity, 1.6 to 1.95 V | 1 %/V | 0.66 %/V | 0.69 %/V | ss_cold |
-| Start-up t90 after a 10 us ramp | 2 ms | 0.98 ms | 1.07 ms | ff_hot |
-| Injector release after a 10 us ramp | 2 ms | 0.041 ms | 0.043 ms | ff_hot |
-| Supply power | 250 nW at tt | 172 nW | | |
-| CTAT follower phase margin | 45 deg | 68 deg | 68 deg | tt |
-| Oguey and PTAT loops, T(0) | 0.1 to 0.9 | 0.53 and 0.25 | | |
+| Worst output against 10 nA at 27 C, 1.8 V | 2% | 0.42% | | |
+| Worst output against 10 nA, 0/27/70 C and 1.6/1.8/1.95 V | 12.5% | 1.83% | 3.82% | ss_cold, 0 C, 1.95 V |
+| Output after power-up against 10 nA | 12.5% | 0.40% | 3.64% | ss_cold |
+| Box temperature coefficient, 0 to 70 C | 500 ppm/C | 245 ppm/C | 383 ppm/C | ss_cold |
+| Box temperature coefficient at tt (stretch) | 150 ppm/C | 245 ppm/C | | unmet, stretch |
+| Source sigma/mu, 30 samples | 3% | 2.96% | | |
+| Source sigma/mu, 30 samples (stretch) | 1.5% | 2.96% | | unmet, stretch |
+| Sink-to-sink sigma, 30 samples | 1% | 0.45% | | |
+| Line sensitivity, 1.6 to 1.95 V | 1 %/V | 0.42 %/V | 0.45 %/V | ss_cold |
+| Start-up t90 after a 10 us ramp | 2 ms | 1.25 ms | 1.42 ms | ss_cold |
+| Injector release after a 10 us ramp (own) | 2 ms | 0.21 ms | 0.42 ms | ss_cold |
+| Start-up t90 after the end of a 1 ms ramp (own) | 2 ms | 1.07 ms | 1.27 ms | ss_cold |
+| Start-up t90 after the end of a 10 ms ramp (own) | 2 ms | 0 ms | 0 ms | every corner |
+| Excursion after a 0.35 V step up in 1 us (own) | 10% | 6.98% | 7.36% | ss_cold |
+| Excursion after a 0.35 V step down in 1 us (own) | 10% | 7.25% | 7.70% | ss_cold |
+| Back within 1% after the step up (own) | 1 ms | 0.30 ms | 0.31 ms | ss_cold |
+| Back within 1% after the step down (own) | 1 ms | 0.30 ms | 0.32 ms | ss_cold |
+| Supply power | 250 nW at tt | 192 nW | | |
+| CTAT follower phase margin | 45 deg | 53.7 deg | 52.6 deg | ss_cold |
+| Oguey and PTAT loops, phase margin | 45 deg | 180 deg | | by convention, see below |
 
-The Verilog-A model, the drawn core and the crossing runs are not built yet.
-Everything unmet or not built is listed in signoff/pending.
+A t90 of zero after the 10 ms ramp means every output is already within 10%
+of its final value, and the injector released, when the ramp ends.
+
+The Oguey bias and the PTAT core are positive-feedback loops whose return
+ratio stays below one, so they have no unity crossing and their phase-margin
+rows print 180. The stability testbench prints each loop's return ratio at
+low frequency, T(0), and its peak magnitude:
+
+| Loop | tt T(0) / peak | ss_cold T(0) / peak | ff_hot T(0) / peak |
+|---|---|---|---|
+| Oguey bias | 0.544 / 0.544 | 0.543 / 0.543 | 0.542 / 0.542 |
+| PTAT core | 0.223 / 0.223 | 0.224 / 0.231 | 0.220 / 0.220 |
+
+The CTAT follower's T(0) is 390 at tt, 371 at ss_cold and 198 at ff_hot.
+
+The mismatch figures and their breakdown by device are in doc/mismatch_breakdown.rst,
+the 300-sample run in doc/mc300.rst and the crossing runs in doc/crossings.rst.
+The Verilog-A model and the datasheet are not built yet, and everything unmet
+or not built is listed in signoff/pending.
+
+### Drawn core
+
+| Cell | Size (um) | Area (um2) |
+|---|---|---|
+| ref_mos | 22.29 x 51.56 | 1,149 |
+| ctat_pair | 37.62 x 134.22 | 5,050 |
+| mirror_bank | 116.30 x 53.77 | 6,253 |
+| drawn core | | 12,452 |
+
+The areas are the cells' bounding boxes from `make layout`. Each cell is signed
+off in a configuration of its own (signoff/ref_mos.toml, ctat_pair.toml,
+mirror_bank.toml): Magic and KLayout DRC, netgen LVS and one row on the block
+alone. The pictures are doc/layout_ref_mos.png, doc/layout_ctat_pair.png and
+doc/layout_mirror_bank.png, made by `make plots-layout`. oguey_bias, ctat_gen,
+ptat_core and startup are not drawn yet.
 
 ## Use
 
-The flow needs ngspice 45, the sky130A PDK under $PDK_ROOT, Python 3.11 with
-NumPy, and `signoff`, the project's sign-off tool. Only a run whose last line
-is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
-is on the pending list.
+The flow needs ngspice 45, Magic, Netgen and KLayout, the sky130A PDK under
+$PDK_ROOT, Python 3.11 with NumPy, and `signoff`, the project's sign-off tool.
+The Makefile installs pytest, NumPy and gdstk into build/venv. Only a run whose
+last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
+that failed is on the pending list.
 
-Typical characterisation, with the gm/ID tables and the error budget:
+Typical characterisation, with the gm/ID tables, the error budget and the drawn
+core, every testbench at tt:
 
     make typical
 
@@ -85,7 +135,10 @@ Tests:
     make test
 
 `make sim BENCH=startup CORNER=ss_cold` runs one testbench at one corner,
-`make signoff` the whole sign-off and `make ci` what CI runs.
+`make layout` draws the core into build/gds, `make signoff` runs the whole
+sign-off and `make ci` what CI runs. Three targets run outside CI and write
+their results into doc/: `make mismatch-breakdown`, `make mc300` (300 mismatch
+samples at tt) and `make crossings` (every testbench at the crossing corners).
 
 ## Layout of the repository
 
@@ -93,8 +146,9 @@ Tests:
 |---|---|
 | spice/ | one block a file, hand-written |
 | benches/ | ngspice testbenches, one for each figure group |
-| tools/ | error budget, gm/ID table generator and its stack list |
+| layout/ | core.py, the gdstk script that draws the core's leaves |
+| tools/ | error budget, gm/ID tables, mismatch breakdown, run summaries, layout pictures |
 | tables/ | gm/ID tables, generated by tools/gmid_tables.py |
-| signoff/ | configuration, locked limits and the pending list |
+| signoff/ | configurations, locked limits and the pending list; outside_ci/ holds the crossing corners |
 | tests/ | unit tests, their cases and the planted faults |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures, mismatch breakdown, 300-sample and crossing runs, layout pictures |
