@@ -30,7 +30,8 @@ or in a testbench, and the last column names the run that covers it.
      - blocks the netlist
      - Long devices are series stacks of segments of at most 20 um with a
        common gate.
-     - sink_mismatch; LVS of the drawn stacks (not built yet)
+     - sink_mismatch; LVS of the drawn stacks in ref_mos, ctat_pair and
+       mirror_bank
    * - R3
      - The body of M22 is on VSS, so equal branch currents give
        VX = UT ln n, not eta UT ln n, and a first cut sized from the thesis
@@ -46,13 +47,14 @@ or in a testbench, and the last column names the run that covers it.
      - Md and Mref are both nfet_01v8 of different lengths. Simulation of the
        kit shows the useful sign with a short Md (W 2, L 1.8 um) against a long
        Mref (2 x 10 um, W 3.5), the reverse of the plan's wording.
-     - tc at every corner; tempco at sf and fs (not run yet)
+     - tc at every corner; tempco at sf and fs (see Crossing runs)
    * - R5
      - The pfet copy of Ibias into Md had no line in the mismatch budget.
      - misses mismatch
-     - A budget line of 0.5% with a large common-centroid pair. The first cut
-       still uses the 32 um2 unit and is not sized for mismatch.
-     - mismatch; a 300-sample run outside CI (not run yet)
+     - A budget line of 0.5% with a large common-centroid pair. Mb1 is now
+       two 20/20 segments, and ctat_gen, which holds it, gives 0.34% (see
+       Mismatch breakdown).
+     - mismatch; a 300-sample run outside CI (see Mismatch run at tt)
    * - R6
      - The bank's devices need about 0.2 V more gate drive than the core's
        weak-inversion pfets at ss, 0 C.
@@ -73,10 +75,11 @@ or in a testbench, and the last column names the run that covers it.
      - A start-up that releases at a fixed sub-nA threshold never releases at
        ff, 70 C, and t90 taken against the run's own final value still passes.
      - misses accuracy at ff_hot, silently
-     - The start-up senses the Mref branch with a device of M22's size and
-       is released by discharging its capacitor. Released, the injector sits
-       at VGS = VX (about 44 mV), not below zero, and passes 3.9 pA at ff,
-       70 C, 1.95 V. The startup testbench prints the injector current and
+     - The start-up senses the Mref branch with a quarter M22 unit whose
+       source sits on VX, and releases once that current, through a mirror of
+       gain ten, passes a copy of about a thousandth of the injector drive
+       (see C6). Released, the injector gates sit at VSS and pass 9.4 pA at
+       ff, 70 C, 1.95 V. The startup testbench prints the injector current and
        judges err_pct against 10 nA.
      - startup and function
    * - R9
@@ -94,8 +97,9 @@ or in a testbench, and the last column names the run that covers it.
      - The CTAT tail sits at UT ln of the Md to M17 density ratio, so a low
        ratio leaves the tail device in triode.
      - costs margin at ss_cold
-     - The pair runs at 1.7 and 3.3 nA in W 12, L 2 devices, which puts the
-       ratio at 65, read from the gm/ID tables at ss, 0 C.
+     - The pair runs at 1.7 and 3.3 nA in W 36, L 6 devices (M17 is two of
+       them), which keeps the ratio near 65, read from the gm/ID tables at ss,
+       0 C.
      - headroom table of the gm/ID script; iout at ss_cold
    * - S1
      - At ss, 0 C the injector current lifts every output past 90% before
