@@ -1,6 +1,6 @@
 kaobi line sensitivity over 1.6 to 1.95 V
 
-* trapezoidal ringing on the start-up capacitor shows as a false injector current
+* trapezoidal integration rings on capacitor currents once the time step grows
 .option method=gear
 
 .include spice/ctat_gen.sp

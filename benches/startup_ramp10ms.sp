@@ -1,6 +1,6 @@
 kaobi start-up from a 10 ms supply ramp
 
-* trapezoidal ringing on the start-up capacitor shows as a false injector current
+* trapezoidal integration rings on capacitor currents once the time step grows
 .option method=gear
 
 .include spice/ctat_gen.sp

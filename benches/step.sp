@@ -1,6 +1,6 @@
 kaobi supply steps of 0.35 V in 1 us, up and down
 
-* trapezoidal ringing on the start-up capacitor shows as a false injector current
+* trapezoidal integration rings on capacitor currents once the time step grows
 .option method=gear
 
 .include spice/ctat_gen.sp

@@ -1,6 +1,6 @@
 kaobi temperature coefficient, box method over 0 to 70 C
 
-* trapezoidal ringing on the start-up capacitor shows as a false injector current
+* trapezoidal integration rings on capacitor currents once the time step grows
 .option method=gear
 
 .include spice/ctat_gen.sp
