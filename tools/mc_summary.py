@@ -8,14 +8,12 @@ import json
 import math
 import re
 import shlex
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 import mismatch_breakdown as breakdown
 
-ROOT = Path(__file__).resolve().parent.parent
 BENCH = "iout"
 OUTPUTS = [("ISRC", "iout_na"), ("ISNK1", "isnk1_na"), ("ISNK2", "isnk2_na")]
 SINK_DIFF = "sink_diff_pct"
@@ -34,10 +32,10 @@ SOURCES = ["spice", "benches", "signoff"]
 
 
 def git_text(*args):
-    result = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise SummaryError(f"git {' '.join(args)} failed: {result.stderr.strip()}")
-    return result.stdout.rstrip()
+    try:
+        return breakdown.git_text(*args)
+    except breakdown.BreakdownError as error:
+        raise SummaryError(str(error)) from None
 
 
 def write_stamp(path, command, make_target):
