@@ -6,7 +6,8 @@ CONFIG := signoff/kaobi.toml
 VENV := build/venv
 BENCHES := iout tempco line startup startup_ramp1ms startup_ramp10ms step power stability
 
-.PHONY: all typical tables budget sim test layout plots-layout signoff ci clean mismatch-breakdown mc300 crossings
+.PHONY: all typical tables budget sim test layout plots-layout signoff ci clean mismatch-breakdown mc300 crossings \
+	model model-cards
 
 all: typical
 
@@ -37,6 +38,24 @@ plots-layout: layout
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# behavioural model, compiled from source
+model: build/model/kaobi.osdi
+build/model/kaobi.osdi: model/kaobi.va
+	mkdir -p build/model
+	openvaf model/kaobi.va -o $@
+
+# parameter cards of the three corners, fitted by the model testbench, outside CI
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_RUNS := build/model/runs
+model-cards: layout
+	rm -rf $(MODEL_RUNS)
+	mkdir -p $(MODEL_RUNS)
+	for corner in $(MODEL_CORNERS); do \
+	  (signoff sim $(CONFIG) model --corner $$corner --samples 0 -j 1 --out $(MODEL_RUNS)/$$corner \
+	    > $(MODEL_RUNS).$$corner.log 2>&1 || echo "signoff sim exit $$? at $$corner") & \
+	done; wait
+	$(PYTHON) tools/model_cards.py $(MODEL_RUNS) model/cards $(MODEL_CORNERS)
 
 test: $(VENV)/bin/python
 	$(VENV)/bin/python -m pytest -q tests

@@ -1,0 +1,45 @@
+KAOBI model block run: Oguey bias current against temperature and supply
+
+* Placeholders between at-signs are filled in by model/bench.py.
+.include @HEADER@
+.include @NETLIST@
+
+Vdd vdd 0 1.8
+Xbias vdd 0 pb nb pcas ncas oguey_bias
+
+* a PB copy as ctat_gen's Mb1 makes it, two bias units under a PCAS cascode,
+* into a source at Md's gate voltage
+XMc1 sc pb mc1 vdd sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMc2 mc1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMcc d pcas sc vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vmd d 0 0.45
+
+* one picoamp out of PB leaves the loop no operating point at zero current,
+* so the operating point needs no transient; 0.01% of Ibias
+Ikick pb 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set appendwrite
+* the working range at every temperature
+foreach t @TEMPS@
+  set temp = $t
+  dc vdd 1.5 1.95 0.15
+  let temp_c = 0*v(vdd) + $t
+  let ibias = i(vmd)
+  let idd = -i(vdd) - i(vmd)
+  wrdata @OUT@/oguey.dat temp_c ibias idd
+end
+* the turn-on at three temperatures
+foreach t @TURN_ON_TEMPS@
+  set temp = $t
+  dc vdd 0.6 1.45 0.05
+  let temp_c = 0*v(vdd) + $t
+  let ibias = i(vmd)
+  let idd = -i(vdd) - i(vmd)
+  wrdata @OUT@/oguey_turn_on.dat temp_c ibias idd
+end
+.endc
+.end
