@@ -7,7 +7,7 @@ VENV := build/venv
 BENCHES := iout tempco line startup startup_ramp1ms startup_ramp10ms step power stability
 
 .PHONY: all typical tables budget sim test layout plots-layout signoff ci clean mismatch-breakdown mc300 crossings \
-	model model-cards
+	model model-cards model-sweeps datasheet
 
 all: typical
 
@@ -56,6 +56,32 @@ model-cards: layout
 	    > $(MODEL_RUNS).$$corner.log 2>&1 || echo "signoff sim exit $$? at $$corner") & \
 	done; wait
 	$(PYTHON) tools/model_cards.py $(MODEL_RUNS) model/cards $(MODEL_CORNERS)
+
+# long sweeps of the model at each corner beside transistor runs outside its fitted range, outside CI;
+# the cards and kit headers come from make model-cards, which is not run again here, and the page
+# and plots are written even when a part fails, the script then exiting non-zero
+model-sweeps: model layout $(VENV)/bin/python
+	$(VENV)/bin/python tools/model_sweeps.py -j 2 $(MODEL_CORNERS)
+
+# datasheet runs and plots, outside CI: the model testbench on the schematics, the waveform,
+# noise and compliance testbenches at the model corners, two single-core runs at a time; the
+# plots also read build/model/runs (make model-cards) and build/mc300 (make mc300), and fail
+# on missing data
+DATASHEET_CONFIG := signoff/outside_ci/datasheet.toml
+DATASHEET_OUT := build/datasheet
+DATASHEET_BENCHES := startup startup_ramp1ms step noise compliance
+datasheet: layout
+	rm -rf $(DATASHEET_OUT)
+	mkdir -p $(DATASHEET_OUT)
+	{ for corner in $(MODEL_CORNERS); do echo model $$corner; done; \
+	  for bench in $(DATASHEET_BENCHES); do for corner in $(MODEL_CORNERS); do echo $$bench $$corner; done; done; } | \
+	  xargs -P 2 -n 2 sh -c 'if [ $$0 = model ]; then out="--schematic --out $(DATASHEET_OUT)/model_sch/$$1"; \
+	    else out="--out $(DATASHEET_OUT)/$$0/$$1"; fi; \
+	    signoff sim $(DATASHEET_CONFIG) $$0 --corner $$1 --samples 0 -j 1 $$out > $(DATASHEET_OUT)/$$0.$$1.log 2>&1 \
+	      || echo "signoff sim exit $$? at $$0 $$1"'
+	$${PYTHON_EXE:-/opt/eda/bin/python} tools/datasheet_plots.py layout
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check matplotlib
+	$(VENV)/bin/python tools/datasheet_plots.py plots
 
 test: $(VENV)/bin/python
 	$(VENV)/bin/python -m pytest -q tests

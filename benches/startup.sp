@@ -20,7 +20,7 @@ XLsnk2 rx2 rx2 vrx vrx sky130_fd_pr__pfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 
 
 .control
 set num_threads=1
-save i(vsrc) i(vsnk1) i(vsnk2) i(v.xdut.xstart.vinj)
+save i(vsrc) i(vsnk1) i(vsnk2) i(v.xdut.xstart.vinj) v(vdd)
 tran 1u 6m 0 2u
 
 * final values over the last 0.5 ms of 6 ms
@@ -62,5 +62,16 @@ if err_snk2 > err_pct
   let err_pct = err_snk2
 end
 print t90_ms release_ms injector_pa err_pct
+
+* waveforms for the datasheet plots, at the transient's own time points,
+* into the run's own folder
+let vdd_v = v(vdd)
+let isrc_a = i(vsrc)
+let isnk1_a = i(vsnk1)
+let isnk2_a = i(vsnk2)
+set wr_singlescale
+set wr_vecnames
+set numdgt=6
+wrdata startup.dat vdd_v isrc_a isnk1_a isnk2_a
 .endc
 .end

@@ -22,7 +22,7 @@ XLsnk2 rx2 rx2 vrx vrx sky130_fd_pr__pfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 
 
 .control
 set num_threads=1
-save i(vsrc) i(vsnk1) i(vsnk2) i(v.xdut.xstart.vinj)
+save i(vsrc) i(vsnk1) i(vsnk2) i(v.xdut.xstart.vinj) v(vdd)
 tran 2u 5m 0 5u
 
 * final values over the last 0.5 ms
@@ -61,5 +61,16 @@ if release_ms < 0
 end
 let injector_pa = abs(injector)*1e12
 print t90_ms release_ms injector_pa
+
+* waveforms for the datasheet plots, at the transient's own time points,
+* into the run's own folder
+let vdd_v = v(vdd)
+let isrc_a = i(vsrc)
+let isnk1_a = i(vsnk1)
+let isnk2_a = i(vsnk2)
+set wr_singlescale
+set wr_vecnames
+set numdgt=6
+wrdata startup_ramp1ms.dat vdd_v isrc_a isnk1_a isnk2_a
 .endc
 .end

@@ -21,7 +21,7 @@ XLsnk2 rx2 rx2 vrx vrx sky130_fd_pr__pfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 
 
 .control
 set num_threads=1
-save i(vsrc) i(vsnk1) i(vsnk2)
+save i(vsrc) i(vsnk1) i(vsnk2) v(vdd)
 
 * the step runs over the specified range, 1.6 to 1.95 V, at the corner's process and temperature
 alterparam vdd = 1.6
@@ -112,5 +112,16 @@ if measured = 0
   let settle_down_ms = 4
 end
 print up_pct settle_up_ms down_pct settle_down_ms
+
+* waveforms for the datasheet plots, at the transient's own time points,
+* into the run's own folder
+let vdd_v = v(vdd)
+let isrc_a = i(vsrc)
+let isnk1_a = i(vsnk1)
+let isnk2_a = i(vsnk2)
+set wr_singlescale
+set wr_vecnames
+set numdgt=6
+wrdata step.dat vdd_v isrc_a isnk1_a isnk2_a
 .endc
 .end

@@ -147,3 +147,43 @@ Testbenches
      - The wire loads of the removed joints were left on nodes with nothing
        else attached.
      - Each wire load goes with the joint it belongs to.
+
+Model
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first fit of the model read 0.94% off the transistors at tt and
+       fell by 0.9 %/V with the supply, where the transistors rise by
+       0.4 %/V.
+     - The Md to Mref ratio was fitted over VX from 20 to 70 mV, where the
+       triode factor alone leaves a bow of 2.6%. The supply term, fitted
+       jointly with it, took up the offset between the VX sweep and the
+       supply sweep.
+     - VX is swept from 1.55 to 1.85 UT at each temperature, Mref's barrier
+       lowering has a term of its own, and every supply term is the slope
+       within each temperature of a separate supply sweep. The model reads
+       0.25% off the transistors at tt.
+   * - The core's block run gave VX of 125 mV and 110 nA of copy at
+       -20 C and 6 nA.
+     - With the start-up in a DC sweep, the solver found the state before
+       release, with the injector sinking PC.
+     - The core's block run carries the start-up's sense diode alone. The fit
+       fails when any block figure lies more than 5% from its equation.
+   * - The block runs took minutes for each temperature under signoff, and
+       seconds in a plain ngspice run.
+     - The kit's HSPICE-compatible mode, which signoff sets, starts every DC
+       point with gmin stepping.
+     - The sweeps use fewer points (supply in 0.15 V steps, eight
+       temperatures), and the whole testbench takes about four minutes a
+       corner.
+   * - Above about 80 C the bias current, the Md to Mref ratio and the core
+       copy rise faster than any smooth fit of the 0 to 70 C range allows.
+     - Junction leakage grows about twofold every 8 C there.
+     - Not modelled. The block runs span -40 to 80 C and the model is stated
+       valid there; the long sweeps record how far it departs above.

@@ -98,8 +98,8 @@ The CTAT follower's T(0) is 390 at tt, 371 at ss_cold and 198 at ff_hot.
 
 The mismatch figures and their breakdown by device are in doc/mismatch_breakdown.rst,
 the 300-sample run in doc/mc300.rst and the crossing runs in doc/crossings.rst.
-The Verilog-A model and the datasheet are not built yet, and everything unmet
-or not built is listed in signoff/pending.
+The datasheet, doc/datasheet.rst, gathers every figure with its source. Everything
+unmet or not built is listed in signoff/pending.
 
 ### Drawn core
 
@@ -119,9 +119,10 @@ ptat_core and startup are not drawn yet.
 
 ## Use
 
-The flow needs ngspice 45, Magic, Netgen and KLayout, the sky130A PDK under
-$PDK_ROOT, Python 3.11 with NumPy, and `signoff`, the project's sign-off tool.
-The Makefile installs pytest, NumPy and gdstk into build/venv. Only a run whose
+The flow needs ngspice 45, OpenVAF, Magic, Netgen and KLayout, the sky130A PDK
+under $PDK_ROOT, Python 3.11 with NumPy, and `signoff`, the project's sign-off
+tool. The Makefile installs pytest, NumPy and gdstk into build/venv, and
+matplotlib there for the datasheet plots. Only a run whose
 last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is on the pending list.
 
