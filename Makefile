@@ -63,10 +63,10 @@ model-cards: layout
 model-sweeps: model layout $(VENV)/bin/python
 	$(VENV)/bin/python tools/model_sweeps.py -j 2 $(MODEL_CORNERS)
 
-# datasheet runs and plots, outside CI: the model testbench on the schematics, the waveform,
-# noise and compliance testbenches at the model corners, two single-core runs at a time; the
-# plots also read build/model/runs (make model-cards) and build/mc300 (make mc300), and fail
-# on missing data
+# datasheet runs, plots and table, outside CI: the model testbench on the schematics, the
+# waveform, noise and compliance testbenches at the model corners, two single-core runs at a
+# time; the plots also read build/model/runs (make model-cards) and build/mc300 (make mc300),
+# the table the sign-off run (make signoff), and both fail on missing or stale data
 DATASHEET_CONFIG := signoff/outside_ci/datasheet.toml
 DATASHEET_OUT := build/datasheet
 DATASHEET_BENCHES := startup startup_ramp1ms step noise compliance
@@ -82,6 +82,7 @@ datasheet: layout
 	$${PYTHON_EXE:-/opt/eda/bin/python} tools/datasheet_plots.py layout
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check matplotlib
 	$(VENV)/bin/python tools/datasheet_plots.py plots
+	$(VENV)/bin/python tools/datasheet_table.py doc/datasheet_table.rst
 
 test: $(VENV)/bin/python
 	$(VENV)/bin/python -m pytest -q tests

@@ -1,0 +1,67 @@
+import hashlib
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "tools"))
+
+import datasheet_table as dt  # noqa: E402
+from mc_summary import SummaryError  # noqa: E402
+
+
+def test_spread_of_unequal_corners_either_order():
+    assert dt.spread({"tt": 2.0, "ss_cold": 3.0, "ff_hot": 1.0}) == (1.0, 2.0, 3.0)
+    assert dt.spread({"ff_hot": 3.0, "tt": 2.0, "ss_cold": 1.0}) == (1.0, 2.0, 3.0)
+
+
+def test_spread_without_a_corner_fails():
+    with pytest.raises(SummaryError, match="no figure at ff_hot"):
+        dt.spread({"tt": 2.0, "ss_cold": 3.0})
+
+
+def test_corner_values_and_a_repeated_corner():
+    rows = {"tc": [("tt", 245.0), ("ss_cold", 383.0)], "mismatch": [("tt, sigma/mean of 30 samples", 0.0296)]}
+    assert dt.corner_values(rows, "tc") == {"tt": 245.0, "ss_cold": 383.0}
+    assert dt.corner_values(rows, "mismatch", 100)["tt"] == pytest.approx(2.96)
+    with pytest.raises(SummaryError, match="more than one figure"):
+        dt.corner_values({"tc": [("tt", 1.0), ("tt", 2.0)]}, "tc")
+
+
+def test_power_from_a_grid(tmp_path):
+    run = tmp_path / "run"
+    for corner in dt.CORNERS:
+        folder = run / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "circuit.dat").write_text(
+            "temp_c vdd_v isrc isnk1 isnk2 idd\n0 1.6 1e-8 1e-8 1e-8 -1e-7\n70 1.95 1e-8 1e-8 1e-8 -2e-7\n")
+    power = dt.supply_power(run)
+    assert power["tt"] == (pytest.approx(160.0), pytest.approx(390.0))
+
+
+def test_garbled_grid_fails(tmp_path):
+    folder = tmp_path / "run" / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "circuit.dat").write_text("temp_c vdd_v isrc isnk1 isnk2 idd\n0 1.6 1e-8 x 1e-8 -1e-7\n")
+    with pytest.raises(SummaryError, match="not a number"):
+        dt.supply_power(tmp_path / "run")
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(SummaryError, match="missing"):
+        dt.printed(tmp_path / "run.log", ["err_pct"])
+
+
+def test_a_changed_input_is_stale():
+    path = "tests/cases/datasheet_circuit_good.dat"
+    digest = hashlib.sha256((ROOT / path).read_bytes()).hexdigest()
+    dt.check_inputs({"inputs": {path: digest, "build/gds/x.gds": "0"}})
+    with pytest.raises(SummaryError, match="older than"):
+        dt.check_inputs({"inputs": {path: "0" * 64}})
+
+
+def test_same_circuit_as_head():
+    head = dt.mc.git_text("rev-parse", "HEAD")
+    dt.same_circuit(head)

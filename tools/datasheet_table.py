@@ -1,0 +1,245 @@
+#!/usr/bin/env python3
+"""Electrical characteristics of the datasheet, as reStructuredText, from the runs that made them."""
+
+import argparse
+import hashlib
+import json
+import sys
+from pathlib import Path
+
+import mc_summary as mc
+from mc_summary import SummaryError
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+SIGNOFF = "signoff run signoff/kaobi.toml"
+DATASHEET = "make datasheet"
+MC300 = "make mc300"
+OUTPUTS = ["iout_na", "isnk1_na", "isnk2_na"]
+
+
+def printed(path, names):
+    if not path.exists():
+        raise SummaryError(f"missing {path}")
+    return mc.parse_printed(path.read_text(), names)
+
+
+def check_inputs(report):
+    """The run must have read the files as they are now; layouts are drawn again with new time stamps."""
+    stale = []
+    for name, digest in report.get("inputs", {}).items():
+        if name.endswith(".gds"):
+            continue
+        path = ROOT / name
+        if not path.exists() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            stale.append(name)
+    if stale:
+        raise SummaryError(f"the sign-off run is older than {', '.join(sorted(stale))}; run it again")
+
+
+def same_circuit(commit):
+    """Whether the netlists, layout script and iout testbench differ from a commit in comments only."""
+    diff = mc.git_text("diff", "-U0", commit, "--", "spice", "layout", "benches/iout.sp")
+    changed = [line for line in diff.splitlines()
+               if line[:1] in "+-" and not line.startswith(("+++", "---"))
+               and not line[1:].lstrip().startswith(("*", "#")) and line[1:].strip()]
+    if changed:
+        raise SummaryError(f"the 300-sample run at {commit} simulated other netlists: {changed[0]}")
+
+
+def corner_values(rows, name, unit=1.0):
+    """A row's figure at each corner, for rows judged once a corner."""
+    values = {}
+    for where, value in rows.get(name, []):
+        corner = where.split()[0].rstrip(",")
+        if corner in values:
+            raise SummaryError(f"row {name} has more than one figure at {corner}")
+        values[corner] = value * unit
+    return values
+
+
+def spread(values, corners=CORNERS):
+    missing = [c for c in corners if c not in values]
+    if missing:
+        raise SummaryError(f"no figure at {', '.join(missing)}")
+    numbers = [values[c] for c in corners]
+    return min(numbers), values["tt"], max(numbers)
+
+
+def currents(run):
+    """Every output current of the accuracy sweep, in nA, and the typical point."""
+    found = []
+    for corner in CORNERS:
+        for temp in ("0", "27", "70"):
+            for vdd in ("1.6", "1.8", "1.95"):
+                log = run / "spec" / "iout" / f"{corner}_temp_{temp}_vdd_{vdd}" / "run.log"
+                found += list(printed(log, OUTPUTS).values())
+    typical = printed(run / "spec" / "iout" / "tt" / "run.log", OUTPUTS)
+    return min(found), typical, max(found)
+
+
+def model_figures(run):
+    names = ["err_pct", "own_err_pct", "own_tc_ppm", "idd_err_pct"]
+    return {c: printed(run / "spec" / "model" / c / "command.log", names) for c in CORNERS}
+
+
+def supply_power(run):
+    """Supply power over the model testbench's transistor grid, each corner, in nW."""
+    powers = {}
+    for corner in CORNERS:
+        path = run / "spec" / "model" / corner / "circuit.dat"
+        if not path.exists():
+            raise SummaryError(f"missing {path}")
+        lines = path.read_text().split("\n")
+        if lines[0].split() != ["temp_c", "vdd_v", "isrc", "isnk1", "isnk2", "idd"]:
+            raise SummaryError(f"{path}: header garbled")
+        values = []
+        for line in lines[1:]:
+            if line.strip():
+                try:
+                    fields = [float(f) for f in line.split()]
+                except ValueError:
+                    raise SummaryError(f"{path}: not a number in: {line}") from None
+                if len(fields) != 6:
+                    raise SummaryError(f"{path}: {len(fields)} fields in: {line}")
+                values.append(-fields[5] * fields[1] * 1e9)
+        if not values:
+            raise SummaryError(f"{path}: no points")
+        powers[corner] = (min(values), max(values))
+    return powers
+
+
+def fmt(value, digits=3):
+    if value is None:
+        return ""
+    if value == 0:
+        return "0"
+    return f"{value:.{digits}g}"
+
+
+def build(run, datasheet, mc300, stamp):
+    rows = mc.read_rows(run / "spec" / "values.csv")
+    stability = {c: printed(run / "spec" / "stability" / c / "run.log",
+                            ["bias_t0", "bias_peak", "ptat_t0", "ptat_peak", "ctat_t0"]) for c in CORNERS}
+    model = model_figures(run)
+    power = supply_power(run)
+    noise = {c: printed(datasheet / "noise" / c / "spec" / "noise" / c / "run.log",
+                        ["op_src_na", "noise_1hz_fa", "noise_1khz_fa", "noise_100khz_fa", "rms_pa", "rms_pct"])
+             for c in CORNERS}
+    compliance = {c: printed(datasheet / "compliance" / c / "spec" / "compliance" / c / "run.log",
+                             ["src_compliance_v", "snk_compliance_v"]) for c in CORNERS}
+    sampled = mc.summarize(mc300)
+    same_circuit(stamp["commit"])
+
+    low, typical, high = currents(run)
+    table = []
+
+    def add(name, condition, low, typ, high, unit, limit, source):
+        table.append([name, condition, fmt(low), fmt(typ), fmt(high), unit, limit, source])
+
+    def corners_of(values, key):
+        return {c: values[c][key] for c in CORNERS}
+
+    add("Output current, each output", "27 C, 1.8 V", None, typical["iout_na"], None, "nA", "10 +/-2%", "E")
+    add("Output current, each output", "0, 27, 70 C and 1.6, 1.8, 1.95 V", low, typical["iout_na"], high, "nA",
+        "10 +/-12.5%", "E")
+    add("Worst output against 10 nA", "0, 27, 70 C and 1.6, 1.8, 1.95 V",
+        *spread({c: max(v for w, v in rows["accuracy"] if w.startswith(c + " ")) for c in CORNERS}), "%",
+        "12.5 max", "E")
+    add("Output after power-up against 10 nA", "10 us ramp, end of 6 ms", *spread(corner_values(rows, "function")),
+        "%", "12.5 max", "E")
+    add("Temperature coefficient, box", "0 to 70 C, worst output", *spread(corner_values(rows, "tc")), "ppm/C",
+        "500 max", "E")
+    add("Line sensitivity", "1.6 to 1.95 V, worst output", *spread(corner_values(rows, "line")), "%/V", "1 max", "E")
+    mismatch = corner_values(rows, "mismatch", 100)["tt"]
+    add("Source sigma/mu, mismatch", "tt, 30 samples", None, mismatch, None, "%", "3 max", "E")
+    add("Source sigma/mu, mismatch", "tt, 300 samples", None, sampled["source_pct"], None, "%", "", "M")
+    add("Sink-to-sink sigma, mismatch", "tt, 30 samples", None, corner_values(rows, "sink_mismatch")["tt"], None,
+        "%", "1 max", "E")
+    add("Sink-to-sink sigma, mismatch", "tt, 300 samples", None, sampled["sink_sigma_pct"], None, "%", "", "M")
+    add("Supply power", "27 C, 1.8 V", None, corner_values(rows, "power")["tt"], None, "nW", "250 max", "E")
+    add("Supply power", "0 to 70 C, 1.6 to 1.95 V", min(p[0] for p in power.values()),
+        corner_values(rows, "power")["tt"], max(p[1] for p in power.values()), "nW", "", "E")
+    add("Start-up time to 10%", "10 us ramp", *spread(corner_values(rows, "startup")), "ms", "2 max", "E")
+    add("Start-up injector release", "10 us ramp", *spread(corner_values(rows, "startup_release")), "ms",
+        "2 max (own)", "E")
+    add("Start-up time to 10%", "after a 1 ms ramp", *spread(corner_values(rows, "startup_ramp1ms")), "ms",
+        "2 max (own)", "E")
+    add("Start-up time to 10%", "after a 10 ms ramp", *spread(corner_values(rows, "startup_ramp10ms")), "ms",
+        "2 max (own)", "E")
+    add("Excursion, supply step up", "0.35 V in 1 us", *spread(corner_values(rows, "step_up_excursion")), "%",
+        "10 max (own)", "E")
+    add("Excursion, supply step down", "0.35 V in 1 us", *spread(corner_values(rows, "step_down_excursion")), "%",
+        "10 max (own)", "E")
+    add("Settling to 1%, step up", "0.35 V in 1 us", *spread(corner_values(rows, "step_up_settle")), "ms",
+        "1 max (own)", "E")
+    add("Settling to 1%, step down", "0.35 V in 1 us", *spread(corner_values(rows, "step_down_settle")), "ms",
+        "1 max (own)", "E")
+    add("CTAT follower phase margin", "", *spread(corner_values(rows, "pm_ctat")), "deg", "45 min", "E")
+    add("CTAT follower loop gain T(0)", "", *spread(corners_of(stability, "ctat_t0")), "", "", "E")
+    add("Oguey loop return ratio T(0)", "", *spread(corners_of(stability, "bias_t0")), "", "", "E")
+    add("Oguey loop return ratio, peak", "", *spread(corners_of(stability, "bias_peak")), "", "", "E")
+    add("PTAT loop return ratio T(0)", "", *spread(corners_of(stability, "ptat_t0")), "", "", "E")
+    add("PTAT loop return ratio, peak", "", *spread(corners_of(stability, "ptat_peak")), "", "", "E")
+    add("Source compliance, VDD - ISRC", "within 1%", *spread(corners_of(compliance, "src_compliance_v")), "V", "",
+        "D")
+    add("Sink compliance, ISNK", "within 1%", *spread(corners_of(compliance, "snk_compliance_v")), "V", "", "D")
+    add("Output noise, source", "1 Hz", *spread(corners_of(noise, "noise_1hz_fa")), "fA/rtHz", "", "N")
+    add("Output noise, source", "1 kHz", *spread(corners_of(noise, "noise_1khz_fa")), "fA/rtHz", "", "N")
+    add("Output noise, source", "100 kHz", *spread(corners_of(noise, "noise_100khz_fa")), "fA/rtHz", "", "N")
+    add("Output noise, source, rms", "1 Hz to 100 kHz", *spread(corners_of(noise, "rms_pa")), "pA", "", "N")
+    add("Model against transistors", "0 to 70 C, 1.6 to 1.95 V", *spread(corners_of(model, "err_pct")), "%",
+        "3 max", "V")
+    add("Model output against 10 nA", "27 C, 1.6 to 1.95 V", *spread(corners_of(model, "own_err_pct")), "%",
+        "12.5 max (own)", "V")
+    add("Model temperature coefficient, box", "0 to 70 C", *spread(corners_of(model, "own_tc_ppm")), "ppm/C",
+        "500 max (own)", "V")
+    add("Model supply current against transistors", "0 to 70 C, 1.6 to 1.95 V",
+        *spread(corners_of(model, "idd_err_pct")), "%", "", "V")
+
+    commit = mc.git_text("rev-parse", "--short", "HEAD")
+    changed = [line[3:] for line in mc.git_text("status", "--porcelain", "--", *mc.SOURCES, "model").splitlines()
+               if line.strip()]
+    at = f"commit {commit}" + (f" with uncommitted changes in {', '.join(changed)}" if changed else "")
+    mc_changes = f" with uncommitted changes in {', '.join(stamp['changed'])}" if stamp["changed"] else ""
+    lines = [".. generated by tools/datasheet_table.py from the runs named below it; not edited by hand", ""]
+    lines += mc.table(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Limit", "Source"], table)
+    lines += [
+        "Sources:", "",
+        f"- E: extracted, ``{SIGNOFF}``, whose testbenches, netlists and configuration are those of {at}.",
+        f"- V: the Verilog-A model against the extracted transistors, the model testbench of the same run.",
+        f"- M: extracted, 300 mismatch samples, ``{stamp['command']}`` ({MC300}) at commit "
+        f"{stamp['commit']}{mc_changes}; its netlists and testbench differ from those of the run above in comments only.",
+        f"- D: the compliance testbench of ``{DATASHEET}`` at {at}, mirror_bank extracted with an ideal 10 nA input.",
+        f"- N: .noise about the operating point, the noise testbench of ``{DATASHEET}`` at {at}.",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "kaobi")
+    parser.add_argument("--datasheet", type=Path, default=ROOT / "build" / "datasheet")
+    parser.add_argument("--mc300", type=Path, default=ROOT / "build" / "mc300")
+    parser.add_argument("--stamp", type=Path, default=ROOT / "build" / "mc300.json")
+    parser.add_argument("out", type=Path)
+    args = parser.parse_args(argv)
+    try:
+        path = args.run / "report.json"
+        if not path.exists():
+            raise SummaryError(f"missing {path}; run {SIGNOFF} first")
+        report = json.loads(path.read_text())
+        if report.get("verdict") not in ("PASS", "OPEN"):
+            raise SummaryError(f"the sign-off run ended {report.get('verdict')}, not PASS or OPEN")
+        check_inputs(report)
+        text = build(args.run, args.datasheet, args.mc300, mc.read_stamp(args.stamp))
+    except (SummaryError, ValueError) as error:
+        print(f"datasheet_table: {error}", file=sys.stderr)
+        return 1
+    args.out.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
