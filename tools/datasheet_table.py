@@ -134,15 +134,15 @@ def build(run, datasheet, mc300, stamp):
     low, typical, high = currents(run)
     table = []
 
-    def add(name, condition, low, typ, high, unit, limit, source):
-        table.append([name, condition, fmt(low), fmt(typ), fmt(high), unit, limit, source])
+    def add(name, condition, low, typ, high, unit, limit, source, digits=3):
+        table.append([name, condition, fmt(low, digits), fmt(typ, digits), fmt(high, digits), unit, limit, source])
 
     def corners_of(values, key):
         return {c: values[c][key] for c in CORNERS}
 
-    add("Output current, each output", "27 C, 1.8 V", None, typical["iout_na"], None, "nA", "10 +/-2%", "E")
+    add("Output current, each output", "27 C, 1.8 V", None, typical["iout_na"], None, "nA", "10 +/-2%", "E", 4)
     add("Output current, each output", "0, 27, 70 C and 1.6, 1.8, 1.95 V", low, typical["iout_na"], high, "nA",
-        "10 +/-12.5%", "E")
+        "10 +/-12.5%", "E", 4)
     add("Worst output against 10 nA", "0, 27, 70 C and 1.6, 1.8, 1.95 V",
         *spread({c: max(v for w, v in rows["accuracy"] if w.startswith(c + " ")) for c in CORNERS}), "%",
         "12.5 max", "E")
@@ -210,8 +210,10 @@ def build(run, datasheet, mc300, stamp):
         f"- V: the Verilog-A model against the extracted transistors, the model testbench of the same run.",
         f"- M: extracted, 300 mismatch samples, ``{stamp['command']}`` ({MC300}) at commit "
         f"{stamp['commit']}{mc_changes}; its netlists and testbench differ from those of the run above in comments only.",
-        f"- D: the compliance testbench of ``{DATASHEET}`` at {at}, mirror_bank extracted with an ideal 10 nA input.",
-        f"- N: .noise about the operating point, the noise testbench of ``{DATASHEET}`` at {at}.",
+        f"- D: the compliance testbench of ``{DATASHEET}`` on the netlists of the run above, mirror_bank extracted "
+        "with an ideal 10 nA input.",
+        f"- N: .noise about the operating point, the noise testbench of ``{DATASHEET}`` on the netlists of the run "
+        "above.",
         "",
     ]
     return "\n".join(lines)

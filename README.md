@@ -50,9 +50,9 @@ from the Mref branch into the start-up's sense mirror.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/kaobi.toml` at commit
-6417b45, with ref_mos, ctat_pair and mirror_bank simulated from their
-extracted layouts (Magic, capacitance only) and the other blocks from their
+Every figure below comes from one `signoff run signoff/kaobi.toml` (SIGNOFF
+PASS) on the testbenches, netlists and configuration of commit d8e4ec7, with
+ref_mos, ctat_pair and mirror_bank simulated from their extracted layouts (Magic, capacitance only) and the other blocks from their
 schematics (junction areas and estimated wire loads). The typical corner is tt,
 1.8 V, 27 C. The worst case is taken over tt, ss_cold (ss, 1.6 V, 0 C) and
 ff_hot (ff, 1.95 V, 70 C). Rows marked as the project's own are not in the
@@ -78,6 +78,9 @@ specification.
 | Back within 1% after the step up (own) | 1 ms | 0.30 ms | 0.31 ms | ss_cold |
 | Back within 1% after the step down (own) | 1 ms | 0.30 ms | 0.32 ms | ss_cold |
 | Supply power | 250 nW at tt | 192 nW | | |
+| Verilog-A model against the transistors, 0 to 70 C, 1.6 to 1.95 V | 3% | 0.24% | 0.26% | ff_hot |
+| Model output against 10 nA at 27 C (own) | 12.5% | 0.31% | 1.77% | ss_cold |
+| Model box temperature coefficient, 0 to 70 C (own) | 500 ppm/C | 256 ppm/C | 380 ppm/C | ss_cold |
 | CTAT follower phase margin | 45 deg | 53.7 deg | 52.6 deg | ss_cold |
 | Oguey and PTAT loops, phase margin | 45 deg | 180 deg | | by convention, see below |
 
