@@ -39,7 +39,8 @@ or in a testbench, and the last column names the run that covers it.
      - misses function_typical
      - Iref = (Is_ref/Is_d) Kratio (1 - 1/n) Ibias with n = 4. The iout
        testbench prints VX.
-     - function_typical; model (not built yet)
+     - function_typical; model row, the model takes VX from the core's
+       block run
    * - R4
      - Ibias goes as mu T^2, about +600 ppm/C, and a flavour change between
        Md and Mref is too strong and spreads across corners.
@@ -189,5 +190,7 @@ numbers C1 to C8.
      - VX is 43.9 mV, not UT ln 4, so a model built on (1 - 1/n) starts
        9% off.
      - misses the model row at first fit
-     - The model is to take VX from the core's block run. Not built yet.
-     - model row
+     - The model takes VX from the core's block run, as UT times a fitted
+       factor near 1.69 at 27 C, and Mref's triode factor as
+       1 - exp(-VX/UT).
+     - model row, met within 0.26% at the three corners

@@ -1,22 +1,9 @@
 #!/usr/bin/env python3
-"""Datasheet plots of KAOBI, drawn from runs into doc/plots/ (make datasheet).
+"""Datasheet plots of KAOBI in doc/plots, drawn from runs (make datasheet).
 
-Two steps, since the klayout module and matplotlib live in different Pythons:
-
-    $PYTHON_EXE tools/datasheet_plots.py layout     draws the three cells with klayout into build/datasheet/layout/
-    build/venv/bin/python tools/datasheet_plots.py plots    draws every PNG of doc/plots/ with matplotlib
-
-The runs it reads:
-- build/model/runs/CORNER (make model-cards): the model testbench with the drawn leaves
-  extracted, circuit.dat (transistors) and model_grid.dat (Verilog-A model);
-- build/datasheet/model_sch/CORNER: the same testbench on the schematics (make datasheet);
-- build/datasheet/BENCH/CORNER: the start-up, slow-ramp and step testbenches, which write their
-  waveforms, run through signoff/outside_ci/datasheet.toml (make datasheet);
-- build/mc300 and its stamp build/mc300.json (make mc300);
-- build/datasheet/layout/, the cells drawn by the first step from build/gds (make layout).
-
-A missing or garbled input stops the script with exit 1 and the reason, before any
-PNG is written. The PNGs are generated: edit this script, not the pictures.
+The cells are drawn with klayout ($PYTHON_EXE, step "layout") and the plots with
+matplotlib (build/venv, step "plots"). A missing or garbled input stops the
+script with the reason before any PNG is written.
 """
 
 import argparse
@@ -70,7 +57,7 @@ class DatasheetError(Exception):
     pass
 
 
-# --- inputs -----------------------------------------------------------------
+# inputs
 
 def _text(path):
     path = Path(path)
@@ -293,7 +280,7 @@ def git_state():
     return commit
 
 
-# --- the data of each figure, all read before anything is drawn ---------------
+# the data of each figure, all read before anything is drawn
 
 def model_folder(base, corner):
     return Path(base) / corner / "spec" / "model" / corner
@@ -363,7 +350,7 @@ def load(args):
     return data
 
 
-# --- drawing ------------------------------------------------------------------
+# drawing
 
 def figure(plt):
     return plt.figure(figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI)
@@ -594,7 +581,7 @@ def plots(args):
         print(f"{args.out / name}")
 
 
-# --- the layout step, with the klayout module ----------------------------------
+# the layout step, with the klayout module
 
 def render_cell(gds, png, px_per_um):
     """One cell drawn as tools/plot_layout.py draws it, cut exactly to its bounding box."""
