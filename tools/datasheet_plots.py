@@ -585,21 +585,8 @@ def plots(args):
 
 def render_cell(gds, png, px_per_um):
     """One cell drawn as tools/plot_layout.py draws it, cut exactly to its bounding box."""
-    import klayout.lay as lay
     import plot_layout
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
-    view.load_layout(str(gds), True)
-    view.load_layer_props(str(plot_layout.LYP))
-    iterator = view.begin_layers()
-    while not iterator.at_end():
-        node = iterator.current()
-        node.visible = (node.source_layer, node.source_datatype) in plot_layout.SHOWN or node.source_datatype == 5
-        view.set_layer_properties(iterator, node)
-        iterator.next()
-    view.max_hier()
+    view = plot_layout.view_of(gds)
     box = view.active_cellview().cell.dbbox()
     if box.empty() or box.width() <= 0 or box.height() <= 0:
         raise DatasheetError(f"{gds}: the top cell is empty")

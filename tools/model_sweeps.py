@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 import bench  # noqa: E402
+import fit  # noqa: E402
 
 DECK = ROOT / "benches" / "model" / "sweeps.sp"
 LIMITS = ROOT / "signoff" / "kaobi.limits.toml"
@@ -81,40 +82,14 @@ def read_table(path, columns, sweep, repeats=1):
     path = Path(path)
     if not path.is_file():
         raise SweepError(f"{path}: sweep table missing, ngspice did not write it")
-    header = None
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if not re.match(r"^[-+]?(\d|\.\d)", fields[0]):
-            if header is None:
-                header = fields
-            elif fields != header:
-                raise SweepError(f"{path}:{number}: header differs from the first one")
-            continue
-        if header is None:
-            raise SweepError(f"{path}:{number}: data before any header")
-        if len(fields) != len(header):
-            raise SweepError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise SweepError(f"{path}:{number}: not a number: {line.strip()}") from None
-        if not all(np.isfinite(values)):
-            raise SweepError(f"{path}:{number}: a value is not finite: {line.strip()}")
-        rows.append(values)
-    if header is None or not rows:
-        raise SweepError(f"{path}: no data")
-    data = np.array(rows)
-    result = {"sweep": data[:, 0]}
-    for name in columns:
-        if name not in header[1:]:
-            raise SweepError(f"{path}: column {name} missing")
-        result[name] = data[:, header.index(name)]
+    try:
+        result = fit.read_table(path, columns)
+    except fit.FitError as error:
+        raise SweepError(str(error)) from None
+    points = result["sweep"]
     sweep = np.asarray(sweep, dtype=float)
-    if len(data) != repeats * len(sweep) or not np.allclose(data[:, 0], np.tile(sweep, repeats), atol=1e-6):
-        raise SweepError(f"{path}: {len(data)} points, {repeats} x {len(sweep)} expected "
+    if len(points) != repeats * len(sweep) or not np.allclose(points, np.tile(sweep, repeats), atol=1e-6):
+        raise SweepError(f"{path}: {len(points)} points, {repeats} x {len(sweep)} expected "
                          f"from {sweep[0]:g} to {sweep[-1]:g}")
     return result
 
@@ -361,19 +336,10 @@ def run_model(corner, osdi, cards, headers, work):
         "OSDI": Path(osdi).resolve(), "HEADER": header.resolve(), "CARD": card.resolve(), "MODEL": model,
         "VDD": f"{corner['vdd']:g}", "TEMP": f"{corner['temp']:g}", "OUT": folder,
         "MAP_TEMPS": " ".join(f"{t:g}" for t in MAP_TEMPS)}))
-    log = folder / "sweeps.log"
     try:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                                timeout=NGSPICE_TIMEOUT)
-    except FileNotFoundError:
-        raise SweepError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise SweepError(f"{deck}: ngspice ran past {NGSPICE_TIMEOUT} s") from None
-    text = result.stdout + result.stderr
-    log.write_text(text)
-    errors = [line for line in text.splitlines() if line.lower().startswith("error") or "fatal" in line.lower()]
-    if result.returncode != 0 or errors:
-        raise SweepError(f"{deck}: ngspice failed (exit {result.returncode}): {errors[:3]}; see {log}")
+        bench.ngspice(deck, folder)
+    except bench.BenchError as error:
+        raise SweepError(str(error)) from None
     return read_sweeps(folder), model
 
 

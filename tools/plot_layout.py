@@ -19,7 +19,8 @@ LYP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)}
 
 
-def plot(gds, png, width):
+def view_of(gds):
+    """A view of the cell with the layers above shown and the rest hidden."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -34,6 +35,11 @@ def plot(gds, png, width):
         view.set_layer_properties(iterator, node)
         iterator.next()
     view.max_hier()
+    return view
+
+
+def plot(gds, png, width):
+    view = view_of(gds)
     view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
     height = max(200, int(width * box.height() / box.width()))
