@@ -65,3 +65,11 @@ def test_a_changed_input_is_stale():
 def test_same_circuit_as_head():
     head = dt.mc.git_text("rev-parse", "HEAD")
     dt.same_circuit(head)
+
+
+def test_limits_come_from_the_configuration():
+    limits = dt.read_limits()
+    assert limits["function_typical"] == ("2 max", 2)
+    assert limits["pm_ctat"] == ("45 min", 45)
+    assert limits["model_current"] == ("12.5 max (own)", 12.5)
+    assert limits["model"][0] == "3 max"

@@ -7,6 +7,7 @@ import json
 import sys
 from pathlib import Path
 
+import crossings
 import mc_summary as mc
 from mc_summary import SummaryError
 
@@ -16,6 +17,53 @@ SIGNOFF = "signoff run signoff/kaobi.toml"
 DATASHEET = "make datasheet"
 MC300 = "make mc300"
 OUTPUTS = ["iout_na", "isnk1_na", "isnk2_na"]
+CONFIG = ROOT / "signoff" / "kaobi.toml"
+
+# rows judged once a corner: label, conditions, row name, unit
+OUTPUT_ROWS = [
+    ("Output after power-up against 10 nA", "10 us ramp, end of 6 ms", "function", "%"),
+    ("Temperature coefficient, box", "0 to 70 C, worst output", "tc", "ppm/C"),
+    ("Line sensitivity", "1.6 to 1.95 V, worst output", "line", "%/V"),
+]
+DYNAMIC_ROWS = [
+    ("Start-up time to 10%", "10 us ramp", "startup", "ms"),
+    ("Start-up injector release", "10 us ramp", "startup_release", "ms"),
+    ("Start-up time to 10%", "after a 1 ms ramp", "startup_ramp1ms", "ms"),
+    ("Start-up time to 10%", "after a 10 ms ramp", "startup_ramp10ms", "ms"),
+    ("Excursion, supply step up", "0.35 V in 1 us", "step_up_excursion", "%"),
+    ("Excursion, supply step down", "0.35 V in 1 us", "step_down_excursion", "%"),
+    ("Settling to 1%, step up", "0.35 V in 1 us", "step_up_settle", "ms"),
+    ("Settling to 1%, step down", "0.35 V in 1 us", "step_down_settle", "ms"),
+    ("CTAT follower phase margin", "", "pm_ctat", "deg"),
+]
+
+# figures of the model testbench: label, conditions, figure, unit, the row that holds it
+MODEL_ROWS = [
+    ("Model against transistors", "0 to 70 C, 1.6 to 1.95 V", "err_pct", "%", "model"),
+    ("Model output against 10 nA", "27 C, 1.6 to 1.95 V", "own_err_pct", "%", "model_current"),
+    ("Model temperature coefficient, box", "0 to 70 C", "own_tc_ppm", "ppm/C", "model_tc"),
+    ("Model supply current against transistors", "0 to 70 C, 1.6 to 1.95 V", "idd_err_pct", "%", None),
+]
+
+
+def read_limits(config=CONFIG):
+    """Each row's limit as the table gives it, and its bound: (text, number), by row name.
+
+    Rows of the project's own configuration, not of the locked specification, are marked own.
+    """
+    parts = crossings.load(config)
+    own = {row["name"] for row in parts[0].get("spec", [])}
+    limits = {}
+    for part in parts:
+        for row in part.get("spec", []):
+            if "max" in row:
+                bound, text = row["max"], f"{row['max']:g} max"
+            elif "min" in row:
+                bound, text = row["min"], f"{row['min']:g} min"
+            else:
+                raise SummaryError(f"row {row['name']} has no bound")
+            limits[row["name"]] = (text + (" (own)" if row["name"] in own else ""), bound)
+    return limits
 
 
 def printed(path, names):
@@ -132,6 +180,7 @@ def build(run, datasheet, mc300, stamp):
     same_circuit(stamp["commit"])
 
     low, typical, high = currents(run)
+    limits = read_limits()
     table = []
 
     def add(name, condition, low, typ, high, unit, limit, source, digits=3):
@@ -140,62 +189,44 @@ def build(run, datasheet, mc300, stamp):
     def corners_of(values, key):
         return {c: values[c][key] for c in CORNERS}
 
-    add("Output current, each output", "27 C, 1.8 V", None, typical["iout_na"], None, "nA", "10 +/-2%", "E", 4)
+    within = f"10 +/-{limits['function_typical'][1]:g}%"
+    add("Output current, each output", "27 C, 1.8 V", None, typical["iout_na"], None, "nA", within, "E", 4)
+    within = f"10 +/-{limits['accuracy'][1]:g}%"
     add("Output current, each output", "0, 27, 70 C and 1.6, 1.8, 1.95 V", low, typical["iout_na"], high, "nA",
-        "10 +/-12.5%", "E", 4)
+        within, "E", 4)
     add("Worst output against 10 nA", "0, 27, 70 C and 1.6, 1.8, 1.95 V",
         *spread({c: max(v for w, v in rows["accuracy"] if w.startswith(c + " ")) for c in CORNERS}), "%",
-        "12.5 max", "E")
-    add("Output after power-up against 10 nA", "10 us ramp, end of 6 ms", *spread(corner_values(rows, "function")),
-        "%", "12.5 max", "E")
-    add("Temperature coefficient, box", "0 to 70 C, worst output", *spread(corner_values(rows, "tc")), "ppm/C",
-        "500 max", "E")
-    add("Line sensitivity", "1.6 to 1.95 V, worst output", *spread(corner_values(rows, "line")), "%/V", "1 max", "E")
+        limits["accuracy"][0], "E")
+    for name, condition, row, unit in OUTPUT_ROWS:
+        add(name, condition, *spread(corner_values(rows, row)), unit, limits[row][0], "E")
     mismatch = corner_values(rows, "mismatch", 100)["tt"]
-    add("Source sigma/mu, mismatch", "tt, 30 samples", None, mismatch, None, "%", "3 max", "E")
+    mismatch_limit = limits["mismatch"][1] * 100
+    add("Source sigma/mu, mismatch", "tt, 30 samples", None, mismatch, None, "%", f"{mismatch_limit:g} max", "E")
     add("Source sigma/mu, mismatch", "tt, 300 samples", None, sampled["source_pct"], None, "%", "", "M")
     add("Sink-to-sink sigma, mismatch", "tt, 30 samples", None, corner_values(rows, "sink_mismatch")["tt"], None,
-        "%", "1 max", "E")
+        "%", limits["sink_mismatch"][0], "E")
     add("Sink-to-sink sigma, mismatch", "tt, 300 samples", None, sampled["sink_sigma_pct"], None, "%", "", "M")
-    add("Supply power", "27 C, 1.8 V", None, corner_values(rows, "power")["tt"], None, "nW", "250 max", "E")
-    add("Supply power", "0 to 70 C, 1.6 to 1.95 V", min(p[0] for p in power.values()),
-        corner_values(rows, "power")["tt"], max(p[1] for p in power.values()), "nW", "", "E")
-    add("Start-up time to 10%", "10 us ramp", *spread(corner_values(rows, "startup")), "ms", "2 max", "E")
-    add("Start-up injector release", "10 us ramp", *spread(corner_values(rows, "startup_release")), "ms",
-        "2 max (own)", "E")
-    add("Start-up time to 10%", "after a 1 ms ramp", *spread(corner_values(rows, "startup_ramp1ms")), "ms",
-        "2 max (own)", "E")
-    add("Start-up time to 10%", "after a 10 ms ramp", *spread(corner_values(rows, "startup_ramp10ms")), "ms",
-        "2 max (own)", "E")
-    add("Excursion, supply step up", "0.35 V in 1 us", *spread(corner_values(rows, "step_up_excursion")), "%",
-        "10 max (own)", "E")
-    add("Excursion, supply step down", "0.35 V in 1 us", *spread(corner_values(rows, "step_down_excursion")), "%",
-        "10 max (own)", "E")
-    add("Settling to 1%, step up", "0.35 V in 1 us", *spread(corner_values(rows, "step_up_settle")), "ms",
-        "1 max (own)", "E")
-    add("Settling to 1%, step down", "0.35 V in 1 us", *spread(corner_values(rows, "step_down_settle")), "ms",
-        "1 max (own)", "E")
-    add("CTAT follower phase margin", "", *spread(corner_values(rows, "pm_ctat")), "deg", "45 min", "E")
-    add("CTAT follower loop gain T(0)", "", *spread(corners_of(stability, "ctat_t0")), "", "", "E")
-    add("Oguey loop return ratio T(0)", "", *spread(corners_of(stability, "bias_t0")), "", "", "E")
-    add("Oguey loop return ratio, peak", "", *spread(corners_of(stability, "bias_peak")), "", "", "E")
-    add("PTAT loop return ratio T(0)", "", *spread(corners_of(stability, "ptat_t0")), "", "", "E")
-    add("PTAT loop return ratio, peak", "", *spread(corners_of(stability, "ptat_peak")), "", "", "E")
-    add("Source compliance, VDD - ISRC", "within 1%", *spread(corners_of(compliance, "src_compliance_v")), "V", "",
-        "D")
-    add("Sink compliance, ISNK", "within 1%", *spread(corners_of(compliance, "snk_compliance_v")), "V", "", "D")
-    add("Output noise, source", "1 Hz", *spread(corners_of(noise, "noise_1hz_fa")), "fA/rtHz", "", "N")
-    add("Output noise, source", "1 kHz", *spread(corners_of(noise, "noise_1khz_fa")), "fA/rtHz", "", "N")
-    add("Output noise, source", "100 kHz", *spread(corners_of(noise, "noise_100khz_fa")), "fA/rtHz", "", "N")
-    add("Output noise, source, rms", "1 Hz to 100 kHz", *spread(corners_of(noise, "rms_pa")), "pA", "", "N")
-    add("Model against transistors", "0 to 70 C, 1.6 to 1.95 V", *spread(corners_of(model, "err_pct")), "%",
-        "3 max", "V")
-    add("Model output against 10 nA", "27 C, 1.6 to 1.95 V", *spread(corners_of(model, "own_err_pct")), "%",
-        "12.5 max (own)", "V")
-    add("Model temperature coefficient, box", "0 to 70 C", *spread(corners_of(model, "own_tc_ppm")), "ppm/C",
-        "500 max (own)", "V")
-    add("Model supply current against transistors", "0 to 70 C, 1.6 to 1.95 V",
-        *spread(corners_of(model, "idd_err_pct")), "%", "", "V")
+    typical_power = corner_values(rows, "power")["tt"]
+    add("Supply power", "27 C, 1.8 V", None, typical_power, None, "nW", limits["power"][0], "E")
+    add("Supply power", "0 to 70 C, 1.6 to 1.95 V", min(p[0] for p in power.values()), typical_power,
+        max(p[1] for p in power.values()), "nW", "", "E")
+    for name, condition, row, unit in DYNAMIC_ROWS:
+        add(name, condition, *spread(corner_values(rows, row)), unit, limits[row][0], "E")
+    for name, condition, values, key, unit, source in [
+            ("CTAT follower loop gain T(0)", "", stability, "ctat_t0", "", "E"),
+            ("Oguey loop return ratio T(0)", "", stability, "bias_t0", "", "E"),
+            ("Oguey loop return ratio, peak", "", stability, "bias_peak", "", "E"),
+            ("PTAT loop return ratio T(0)", "", stability, "ptat_t0", "", "E"),
+            ("PTAT loop return ratio, peak", "", stability, "ptat_peak", "", "E"),
+            ("Source compliance, VDD - ISRC", "within 1%", compliance, "src_compliance_v", "V", "D"),
+            ("Sink compliance, ISNK", "within 1%", compliance, "snk_compliance_v", "V", "D"),
+            ("Output noise, source", "1 Hz", noise, "noise_1hz_fa", "fA/rtHz", "N"),
+            ("Output noise, source", "1 kHz", noise, "noise_1khz_fa", "fA/rtHz", "N"),
+            ("Output noise, source", "100 kHz", noise, "noise_100khz_fa", "fA/rtHz", "N"),
+            ("Output noise, source, rms", "1 Hz to 100 kHz", noise, "rms_pa", "pA", "N")]:
+        add(name, condition, *spread(corners_of(values, key)), unit, "", source)
+    for name, condition, key, unit, row in MODEL_ROWS:
+        add(name, condition, *spread(corners_of(model, key)), unit, limits[row][0] if row else "", "V")
 
     commit = mc.git_text("rev-parse", "--short", "HEAD")
     changed = [line[3:] for line in mc.git_text("status", "--porcelain", "--", *mc.SOURCES, "model").splitlines()
