@@ -19,8 +19,10 @@ VSAT = 0.1  # V, the model's output compliance scale
 # run landed on another operating point or the equation no longer holds
 FIT_LIMIT_PCT = 5.0
 
-# voltage across each bank output at which its copy ratio is quoted
+# voltage across each bank output at which its copy ratio is quoted, and the
+# range of that voltage fitted, clear of the compliance edge
 VB0 = {"src": 1.35, "snk1": 1.3, "snk2": 1.3}
+BANK_WINDOW = (0.3, 1.5)
 
 
 class FitError(Exception):
@@ -230,7 +232,7 @@ def core_copy(vdd, temp_c, p):
     return p["kc0"] * (1 + p["kc_t1"] * dT + p["kc_t2"] * dT**2) * np.exp(p["kc_vdd"] * dv)
 
 
-def fit_bank(output, vout, temp_c, iout, iin, window=(0.3, 1.5)):
+def fit_bank(output, vout, temp_c, iout, iin, window=BANK_WINDOW):
     """kb, kb_t, gb of one bank output against the voltage across it."""
     vout = np.asarray(vout, dtype=float)
     use = (vout >= window[0]) & (vout <= window[1])
@@ -351,7 +353,7 @@ def fit_all(folder):
     # bank, one output at a time, 10 nA in
     for name, table in bank.items():
         p.update(fit_bank(name, table["vout"], table["temp_c"], table["iout"], I0))
-        use = (table["vout"] >= 0.3) & (table["vout"] <= 1.5)
+        use = (table["vout"] >= BANK_WINDOW[0]) & (table["vout"] <= BANK_WINDOW[1])
         res[f"bank_{name}"] = residual_pct(
             bank_copy(name, table["vout"][use], table["temp_c"][use], p) * I0, table["iout"][use])
 
