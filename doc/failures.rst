@@ -147,6 +147,12 @@ Testbenches
      - The wire loads of the removed joints were left on nodes with nothing
        else attached.
      - Each wire load goes with the joint it belongs to.
+   * - The noise testbench stopped with "Too many iterations without
+       convergence" after its operating point had converged at 10.04 nA.
+     - The supply named as the noise input had no AC value.
+     - The supply carries an AC value of 1, and the testbench prints the
+       operating currents beside the noise so that a run at zero current
+       shows.
 
 Model
 -----
