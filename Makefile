@@ -4,7 +4,7 @@ CORNER ?= tt
 TABLES ?= tables
 CONFIG := signoff/kaobi.toml
 VENV := build/venv
-BENCHES := iout tempco line startup startup_ramp1ms startup_ramp10ms step power stability
+BENCHES := iout tempco line startup step power stability
 
 .PHONY: all typical tables budget sim test layout plots-layout signoff ci clean mismatch-breakdown mc300 crossings \
 	model model-cards model-sweeps datasheet
@@ -16,11 +16,20 @@ $(VENV)/bin/python:
 	$(PYTHON) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check pytest numpy gdstk
 
-# typical characterisation, every testbench at tt
+# typical characterisation, every testbench at tt side by side on one core each, then one table of
+# every row
+# a failed run fails the target only after the table, so that every run is reported
+TYPICAL_OUT := build/typical
+TYPICAL_JOBS ?= $(words $(BENCHES))
 typical: tables budget layout
-	for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/typical/$$bench || exit 1; \
-	done
+	rm -rf $(TYPICAL_OUT)
+	mkdir -p $(TYPICAL_OUT)
+	for bench in $(BENCHES); do echo $$bench; done | \
+	  xargs -P $(TYPICAL_JOBS) -n 1 sh -c 'start=$$(date +%s); \
+	    signoff sim $(CONFIG) $$0 --corner tt --samples 0 -j 1 --out $(TYPICAL_OUT)/$$0 > $(TYPICAL_OUT)/$$0.log 2>&1; \
+	    code=$$?; end=$$(date +%s); echo "$$code $$start $$end" > $(TYPICAL_OUT)/$$0.status; \
+	    echo "$$0: signoff sim exit $$code after $$((end - start)) s"'
+	$(PYTHON) tools/typical_table.py $(CONFIG) $(TYPICAL_OUT) $(BENCHES) --out $(TYPICAL_OUT)/table.md
 
 tables: $(VENV)/bin/python
 	$(VENV)/bin/python tools/gmid_tables.py --out $(TABLES) --work build/gmid
@@ -69,16 +78,22 @@ model-sweeps: model layout $(VENV)/bin/python
 # the table the sign-off run (make signoff), and both fail on missing or stale data
 DATASHEET_CONFIG := signoff/outside_ci/datasheet.toml
 DATASHEET_OUT := build/datasheet
-DATASHEET_BENCHES := startup startup_ramp1ms step noise compliance
+DATASHEET_BENCHES := startup step noise compliance
+# testbenches run again at one parameter value, as BENCH:NAME=VALUE, into BENCH_NAME_VALUE
+DATASHEET_AT := startup:ramp=1m
 datasheet: layout
 	rm -rf $(DATASHEET_OUT)
 	mkdir -p $(DATASHEET_OUT)
 	{ for corner in $(MODEL_CORNERS); do echo model $$corner; done; \
-	  for bench in $(DATASHEET_BENCHES); do for corner in $(MODEL_CORNERS); do echo $$bench $$corner; done; done; } | \
-	  xargs -P 2 -n 2 sh -c 'if [ $$0 = model ]; then out="--schematic --out $(DATASHEET_OUT)/model_sch/$$1"; \
-	    else out="--out $(DATASHEET_OUT)/$$0/$$1"; fi; \
-	    signoff sim $(DATASHEET_CONFIG) $$0 --corner $$1 --samples 0 -j 1 $$out > $(DATASHEET_OUT)/$$0.$$1.log 2>&1 \
-	      || echo "signoff sim exit $$? at $$0 $$1"'
+	  for bench in $(DATASHEET_BENCHES) $(DATASHEET_AT); do \
+	    for corner in $(MODEL_CORNERS); do echo $$bench $$corner; done; done; } | \
+	  xargs -P 2 -n 2 sh -c 'bench=$${0%%:*}; name=$$bench; out=; \
+	    case $$0 in *:*) out="--at $${0#*:}"; name=$${bench}_$$(echo $${0#*:} | tr = _);; esac; \
+	    if [ $$0 = model ]; then out="--schematic --out $(DATASHEET_OUT)/model_sch/$$1"; \
+	    else out="$$out --out $(DATASHEET_OUT)/$$name/$$1"; fi; \
+	    signoff sim $(DATASHEET_CONFIG) $$bench --corner $$1 --samples 0 -j 1 $$out \
+	      > $(DATASHEET_OUT)/$$name.$$1.log 2>&1 \
+	      || echo "signoff sim exit $$? at $$name $$1"'
 	$${PYTHON_EXE:-/opt/eda/bin/python} tools/datasheet_plots.py layout
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check matplotlib
 	$(VENV)/bin/python tools/datasheet_plots.py plots
@@ -127,6 +142,25 @@ crossings: layout
 	    echo "$$? $$start $$(date +%s)" > $(CROSSINGS_OUT)/$$0.$$1.status'
 	$(PYTHON) tools/crossings.py summary $(CROSSINGS_CONFIG) $(CROSSINGS_OUT)/stamp.json $(CROSSINGS_OUT) \
 	  doc/crossings.rst --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS)
+
+# start-up testbench at three corners on a copy of the project whose devices gated by PB or by the
+# Oguey triode gate have three times their gate area at the same W/L, outside CI; spice/ itself and
+# doc/ stay as they are; signoff sim exits 1 on a missed row, so its status is kept for the summary,
+# which fails on a missing figure, another exit status or a run on the unpatched netlists
+AREA3X := build/area3x
+AREA3X_CORNERS := tt ss_cold ff_hot
+AREA3X_SIM := signoff sim signoff/kaobi.toml startup --samples 0 -j 1
+.PHONY: startup-3x
+startup-3x: layout
+	rm -rf $(AREA3X) $(AREA3X).patch
+	$(PYTHON) tools/area3x.py copy $(AREA3X)
+	$(PYTHON) tools/area3x.py patch --root $(AREA3X) --out $(AREA3X).patch
+	patch -d $(AREA3X) -p1 --batch --forward < $(AREA3X).patch
+	for corner in $(AREA3X_CORNERS); do echo $$corner; done | \
+	  xargs -P 3 -n 1 sh -c 'cd $(AREA3X) || exit 1; \
+	    $(AREA3X_SIM) --corner $$0 --out runs/$$0 > runs.$$0.log 2>&1; echo $$? > runs.$$0.status'
+	$(PYTHON) tools/area3x.py summary $(AREA3X) --patch $(AREA3X).patch --corners $(AREA3X_CORNERS) \
+	  --command "$(AREA3X_SIM) --corner CORNER --out runs/CORNER"
 
 clean:
 	rm -rf build

@@ -26,7 +26,7 @@ Iloop_bias 0 xdut.xbias.gate2 dc 0 ac 0
 
 * seeds the operating point on the running solution with tt values
 * from the iout testbench, checked below against the settled transient
-.nodeset v(xdut.pb)=0.853 v(xdut.nb)=0.430 v(xdut.xbias.g)=0.852 v(xdut.pc)=0.859 v(xdut.v1)=0.331 v(xdut.vctat)=0.382 v(xdut.vx)=0.0439 v(xdut.pcas)=0.707 v(xdut.ncas)=0.719
+.nodeset v(xdut.pb)=0.853 v(xdut.nb)=0.430 v(xdut.tg)=0.852 v(xdut.pc)=0.859 v(xdut.v1)=0.331 v(xdut.vctat)=0.382 v(xdut.vx)=0.0439 v(xdut.pcas)=0.707 v(xdut.ncas)=0.719
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-kaobi start-up from a 10 us supply ramp
+kaobi start-up from a supply ramp, and recovery after supply dips
 
 * trapezoidal integration rings on capacitor currents once the time step grows
 .option method=gear
@@ -6,8 +6,29 @@ kaobi start-up from a 10 us supply ramp
 .include spice/ctat_gen.sp
 .include spice/kaobi.sp
 
-Vdd vdd 0 pwl(0 0 10u {vdd})
-Vrx vrx 0 pwl(0 0 10u {vdd})
+* supply ramp, then dip_count dips to dip_level once the circuit has settled
+* with dip_level at the supply, as here, the run is a plain ramp
+.param ramp=10u
+.param dip_level={vdd}
+.param dip_at={ramp + 3m}
+.param dip_fall=1u
+.param dip_hold=20u
+.param dip_rise=1u
+.param dip_count=1
+.param dip_period={dip_fall + dip_hold + dip_rise + 100u}
+.csparam vdd={vdd}
+.csparam ramp={ramp}
+.csparam dip_level={dip_level}
+.csparam dip_at={dip_at}
+.csparam dip_fall={dip_fall}
+.csparam dip_hold={dip_hold}
+.csparam dip_rise={dip_rise}
+.csparam dip_count={dip_count}
+.csparam dip_period={dip_period}
+
+Vramp vramp 0 pwl(0 0 {ramp} {vdd})
+Vdip vdd vramp pulse(0 {dip_level - vdd} {dip_at} {dip_fall} {dip_rise} {dip_hold} {dip_period} {dip_count})
+Erx vrx 0 vdd 0 1
 Xdut vdd 0 isrc isnk1 isnk2 kaobi
 
 * receiver mirror inputs
@@ -20,14 +41,32 @@ XLsnk2 rx2 rx2 vrx vrx sky130_fd_pr__pfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 
 
 .control
 set num_threads=1
-save i(vsrc) i(vsnk1) i(vsnk2) i(v.xdut.xstart.vinj) v(vdd)
-tran 1u 6m 0 2u
 
-* final values over the last 0.5 ms of 6 ms
-meas tran src avg i(vsrc) from=5.5m to=6m
-meas tran snk1 avg i(vsnk1) from=5.5m to=6m
-meas tran snk2 avg i(vsnk2) from=5.5m to=6m
-meas tran injector avg i(v.xdut.xstart.vinj) from=5.5m to=6m
+* every time is counted from the supply's last return to its full value
+let t_back = ramp
+if dip_level < vdd - 1m
+  let t_back = dip_at + (dip_count - 1)*dip_period + dip_fall + dip_hold + dip_rise
+end
+let t_stop = t_back + 6m
+let t_final = t_stop - 0.5m
+
+* a slow ramp needs no finer time step than a thousandth of its length
+let t_max = t_stop/3000
+if t_max < 2u
+  let t_max = 2u
+end
+
+save i(vsrc) i(vsnk1) i(vsnk2) i(v.xdut.xstart.vinj) i(v.xdut.xstart.vpush) v(vdd)
+tran 1u $&t_stop 0 $&t_max
+
+* final values over the last 0.5 ms
+meas tran src avg i(vsrc) from=$&t_final to=$&t_stop
+meas tran snk1 avg i(vsnk1) from=$&t_final to=$&t_stop
+meas tran snk2 avg i(vsnk2) from=$&t_final to=$&t_stop
+
+* the start-up pulls through vinj and pushes through vpush
+let injection = abs(i(v.xdut.xstart.vinj)) + abs(i(v.xdut.xstart.vpush))
+meas tran injector avg injection from=$&t_final to=$&t_stop
 
 * last time each output is more than 10% off its final value
 let t_src = vecmax((abs(i(vsrc) - src) gt 0.1*src)*time)
@@ -35,21 +74,38 @@ let t_snk1 = vecmax((abs(i(vsnk1) - snk1) gt 0.1*snk1)*time)
 let t_snk2 = vecmax((abs(i(vsnk2) - snk2) gt 0.1*snk2)*time)
 
 * an injector still above 100 pA holds t90 at the end of the run
-let t_release = vecmax((abs(i(v.xdut.xstart.vinj)) gt 100p)*time)
+let t_release = vecmax((injection gt 100p)*time)
 
-let t90 = t_src
-if t_snk1 > t90
-  let t90 = t_snk1
+let t_last = t_src
+if t_snk1 > t_last
+  let t_last = t_snk1
 end
-if t_snk2 > t90
-  let t90 = t_snk2
+if t_snk2 > t_last
+  let t_last = t_snk2
 end
-if t_release > t90
-  let t90 = t_release
+if t_release > t_last
+  let t_last = t_release
 end
-let t90_ms = t90*1e3
-let release_ms = t_release*1e3
-let injector_pa = abs(injector)*1e12
+
+* zero when already settled at the return
+let t90_ms = (t_last - t_back)*1e3
+if t90_ms < 0
+  let t90_ms = 0
+end
+let release_ms = (t_release - t_back)*1e3
+if release_ms < 0
+  let release_ms = 0
+end
+let injector_pa = injector*1e12
+
+* highest excursion of any output against its final value
+let peak_ratio = vecmax(i(vsrc))/src
+if vecmax(i(vsnk1))/snk1 > peak_ratio
+  let peak_ratio = vecmax(i(vsnk1))/snk1
+end
+if vecmax(i(vsnk2))/snk2 > peak_ratio
+  let peak_ratio = vecmax(i(vsnk2))/snk2
+end
 
 * end of the run against 10 nA, not against its own final value
 let err_pct = abs(src*1e9 - 10)*10
@@ -61,7 +117,7 @@ end
 if err_snk2 > err_pct
   let err_pct = err_snk2
 end
-print t90_ms release_ms injector_pa err_pct
+print t90_ms release_ms injector_pa peak_ratio err_pct
 
 * waveforms for the datasheet plots, at the transient's own time points,
 * into the run's own folder

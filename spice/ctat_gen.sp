@@ -1,4 +1,4 @@
-.subckt ctat_gen VDD VSS PB NB PCAS NCAS V1 VCTAT
+.subckt ctat_gen VDD VSS PB NB PCAS NCAS V1 VCTAT TAIL
 
 * ibias copy into md, bias unit and its cascode
 XMb1_1 sb PB mb1_1 VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -1,4 +1,4 @@
-.subckt oguey_bias VDD VSS PB NB PCAS NCAS
+.subckt oguey_bias VDD VSS PB NB PCAS NCAS G
 
 * pfet mirror, two 20/20 segments a side, sized for mismatch
 * every pfet copy on PB uses this unit
@@ -54,6 +54,7 @@ XMf1_2 mf1_1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58
 XMfc g PCAS f1 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * gate diode, 24 segments of W 0.6 in moderate inversion
+* the start-up precharges g through the port G while it injects
 * the count sets Ibias and its slope, the tempco is least near 24
 * same 0.55 to 1 um width bin as the triode, so both share one ute
 XMg1 g g gd1 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78

@@ -1,28 +1,203 @@
-.subckt startup VDD VSS PB PC SENSE
+.subckt startup VDD VSS PB PC PCAS TG TAIL SENSE
 
-* sense mirror, gain of ten into run
-XMr SENSE SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMq1 run SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMq2 run SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* always-on chain, one pfet and two nfet diodes, 0.65 nA at tt
+* 0.05 nA at ss 0 C 1.6 V and 5.5 nA at ff 70 C 1.95 V; nfets at W 0.5 because
+* the 0.42 um ss bin has no operating point at zero bias
+XMcp on1 on1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMcn1 on1 on1 on2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMcn2 on2 on2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* run starts low with the supply, and an off nfet leaks it low while the sense mirror is idle
-XCq run VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XMql run VSS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* always-on pull toward injection, half the chain
+XMlo1 kick on1 lo1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMlo2 lo1 on1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* injector drive, a few hundred nA while run is low
-* the wide diode keeps kick low, so the threshold copy below can be a thousandth
-XMpu kick run VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMdi kick kick VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMoff kick run VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sense of the mref branch, copied once into an nfet diode
+XMr SENSE SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMs sn SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsd sn sn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* release threshold, about a thousandth of the drive
-XMth1 run kick th1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMth2 th1 kick VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=14 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* sense pull-down on kick, eight units
+* more gain holds kick down against the rising supply of a slow sag and leaves the loops to recover alone
+XMk1 kick sn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk2 kick sn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk3 kick sn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk4 kick sn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk5 kick sn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk6 kick sn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk7 kick sn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMk8 kick sn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* injectors into both loops, each a fifth of the drive
-XMinjb PB kick inj VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMinjc PC kick inj VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* kick follows a returning supply, so every dip ends in injection
+* 0.8 pF outweighs the sense pull-down for a 1 ms return
+XCk kick VDD sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
-* zero-volt probe so that testbenches can read the injected current
+* kickb low and kickd high while injecting
+* weak pfet and strong nfet put the threshold near the nfet threshold voltage, so that
+* kick resting half way between its pull-up and a dead loop's leftover sense current still injects
+XMi1p kickb kick VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMi1n kickb kick VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMi2p kickd kickb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMi2n kickd kickb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* injection reference, on only while injecting
+* the strong-inversion pfet feeds two wide diodes at about two threshold voltages,
+* and the long nfet on that voltage gives 37 nA at tt, 41 nA at ss 0 C and 25 nA at ff 70 C:
+* it falls with temperature where the loops speed up, and it does not follow the supply
+XMst1 st kickb st1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMst2 st1 kickb st2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMst3 st2 kickb st3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMst4 st3 kickb st4 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMst5 st4 kickb st5 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMst6 st5 kickb st6 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMst7 st6 kickb st7 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMst8 st7 kickb st8 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMst9 st8 kickb st9 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMst10 st9 kickb st10 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMst11 st10 kickb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMd1 st st sd VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMd2 sd sd VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMo1 pp st o1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMo2 o1 st o2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMo3 o2 st o3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMo4 o3 st o4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMo5 o4 st o5 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMo6 o5 st o6 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMo7 o6 st o7 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMo8 o7 st o8 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMo9 o8 st o9 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMo10 o9 st VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* released, the diodes would sit on the leakage of the off pfet and keep the nfet half on
+XMstr st kickb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* reference units, an eighth of the reference each (4.6 nA at tt)
+XMpp1 pp pp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpp2 pp pp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpp3 pp pp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpp4 pp pp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpp5 pp pp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpp6 pp pp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpp7 pp pp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpp8 pp pp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpb1 bs pp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpb2 bs pp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpb3 bs pp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpb4 bs pp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpb5 bs pp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpb6 bs pp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpb7 bs pp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpb8 bs pp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbs1 bs bs VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbs2 bs bs VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbs3 bs bs VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbs4 bs bs VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbs5 bs bs VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbs6 bs bs VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbs7 bs bs VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbs8 bs bs VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* release threshold while injecting, a third of a unit against eight sense units
+XMhi1 kick pp hi1 VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMhi2 hi1 pp hi2 VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMhi3 hi2 pp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* clamp levels, a replica of the 20/40 bias unit at half its width
+* half a reference unit puts PB's clamp below the final density, so the bias loop finishes alone;
+* a full unit starts ss 0 C faster but peaks past 3 at ss 0 C 1.95 V, Gc sits higher so PC is pulled less
+XMrep R R VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMlev G G R R sky130_fd_pr__pfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMirep1 G bs irep VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMirep2 irep bs VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlevc Gc Gc R R sky130_fd_pr__pfet_01v8_lvt W=14 L=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMirepc Gc bs VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* clamped pulls on PB and PC, hard while a line sits near VDD and fading below the clamp level
+* lvt in wells of their own on the source, because body effect at a gate line near 0.6 V
+* leaves a standard pfet off at ss 0 C
+XMclb xb G PB PB sky130_fd_pr__pfet_01v8_lvt W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMswb xb kickd inj VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMclc xc Gc PC PC sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswc xc kickd inj VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* one unit from PCAS turns the pfet cascodes on before PB is low
+XMpcs xp bs inj VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswp PCAS kickd xp VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* one unit from the pair tail pulls the load line down sooner
+* more lifts VCTAT while injecting and the peak with it
+XMtb xt bs inj VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswt TAIL kickd xt VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* triode gate precharge, a follower from a gate diode replica
+* six of the gate diode's 24 segments at three units sit below the final gate voltage at every corner,
+* so the follower only hurries the gate, which otherwise settles in about 0.3 ms
+XMgr1 gg pp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgr2 gg pp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgr3 gg pp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfr gg gg gx VSS sky130_fd_pr__nfet_01v8_lvt W=9 L=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMgx1 gx gx gx1 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMgx2 gx1 gx gx2 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMgx3 gx2 gx gx3 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMgx4 gx3 gx gx4 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMgx5 gx4 gx gx5 VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMgx6 gx5 gx VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* follower at a ninth of the replica's width, biased by half a unit pulled from TG
+* the pull also brakes the gate while injecting, and more of it kicks the gate up at release
+XMfol push gg TG VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtgb1 xg bs tgb VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtgb2 tgb bs inj VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtgs TG kickd xg VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* zero-volt probes so that testbenches can read what the start-up pulls and pushes
 Vinj inj VSS 0
+Vpush VDD push 0
+
+* wire loads
+Cw_kick kick VSS 5f
+Cw_kickb kickb VSS 3f
+Cw_kickd kickd VSS 5f
+Cw_on1 on1 VSS 2f
+Cw_on2 on2 VSS 1f
+Cw_sn sn VSS 3f
+Cw_st st VSS 3f
+Cw_pp pp VSS 5f
+Cw_bs bs VSS 5f
+Cw_r R VSS 2f
+Cw_g G VSS 2f
+Cw_gc Gc VSS 2f
+Cw_gg gg VSS 2f
+Cw_gx gx VSS 2f
+Cw_inj inj VSS 5f
+
+* stack joints, abutted segments
+Cw_lo1 lo1 VSS 1f
+Cw_hi1 hi1 VSS 1f
+Cw_hi2 hi2 VSS 1f
+Cw_irep irep VSS 1f
+Cw_tgb tgb VSS 1f
+Cw_st1 st1 VSS 1f
+Cw_st2 st2 VSS 1f
+Cw_st3 st3 VSS 1f
+Cw_st4 st4 VSS 1f
+Cw_st5 st5 VSS 1f
+Cw_st6 st6 VSS 1f
+Cw_st7 st7 VSS 1f
+Cw_st8 st8 VSS 1f
+Cw_st9 st9 VSS 1f
+Cw_st10 st10 VSS 1f
+Cw_o1 o1 VSS 1f
+Cw_o2 o2 VSS 1f
+Cw_o3 o3 VSS 1f
+Cw_o4 o4 VSS 1f
+Cw_o5 o5 VSS 1f
+Cw_o6 o6 VSS 1f
+Cw_o7 o7 VSS 1f
+Cw_o8 o8 VSS 1f
+Cw_o9 o9 VSS 1f
+Cw_gx1 gx1 VSS 1f
+Cw_gx2 gx2 VSS 1f
+Cw_gx3 gx3 VSS 1f
+Cw_gx4 gx4 VSS 1f
+Cw_gx5 gx5 VSS 1f
 .ends

@@ -121,3 +121,12 @@ def test_garbled_layout_index_fails(tmp_path):
     (tmp_path / "cells.json").write_text('{"ref_mos": {"width_um": 22.29,\n')
     with pytest.raises(ds.DatasheetError, match="cells.json: "):
         ds.read_layout(tmp_path)
+
+
+def test_waveform_folders_follow_the_run_names():
+    assert ds.wave_folder("base", "startup", "tt") == Path("base/startup/tt/spec/startup/tt")
+    assert ds.wave_folder("base", "startup_ramp_1m", "ss_cold") == Path(
+        "base/startup_ramp_1m/ss_cold/spec/startup/ss_cold_ramp_1m")
+    assert ds.point_name("tt", {"ramp": "1m", "dip_level": "0.6"}) == "tt_dip_level_0.6_ramp_1m"
+    assert "--at ramp=1m --out build/datasheet/startup_ramp_1m/CORNER: spec/startup/CORNER_ramp_1m/startup.dat" \
+        in ds.wave_run("startup_ramp_1m")

@@ -73,3 +73,32 @@ def test_limits_come_from_the_configuration():
     assert limits["pm_ctat"] == ("45 min", 45)
     assert limits["model_current"] == ("12.5 max (own)", 12.5)
     assert limits["model"][0] == "3 max"
+
+
+def test_a_row_at_several_values():
+    rows = {"startup_ramp": [("tt ramp=1u", 1.9), ("tt ramp=1m", 1.07), ("ss_cold ramp=1m", 1.27),
+                             ("ff_hot ramp=1m", 0.9)],
+            "sag_recovery": [("tt dip_hold=1m dip_level=0.6", 4.6), ("tt dip_hold=1m dip_level=0.8", 3.1)]}
+    assert dt.point_values(rows, "startup_ramp", "ramp=1m") == {"tt": 1.07, "ss_cold": 1.27, "ff_hot": 0.9}
+    assert dt.point_values(rows, "sag_recovery", "dip_level=0.8 dip_hold=1m") == {"tt": 3.1}
+    assert dt.point_values(rows, "startup_ramp", "ramp=10m") == {}
+    with pytest.raises(SummaryError, match="more than one figure at tt ramp=1m"):
+        dt.point_values({"startup_ramp": [("tt ramp=1m", 1.0), ("tt ramp=1m", 2.0)]}, "startup_ramp", "ramp=1m")
+
+
+def test_a_value_without_a_line_fails_the_table():
+    rows = {"startup_ramp": [("tt ramp=1u", 1.9), ("tt ramp=1m", 1.07), ("tt ramp=50m", 0.0)]}
+    assert dt.unlisted_points(rows, [("startup_ramp", "ramp=1u"), ("startup_ramp", "ramp=1m")]) == [
+        "startup_ramp at ramp=50m"]
+    assert dt.unlisted_points(rows, [("startup_ramp", p) for p in ("ramp=1u", "ramp=1m", "ramp=50m")]) == []
+
+
+def test_garbled_parameters_fail():
+    with pytest.raises(SummaryError, match="parameters unreadable"):
+        dt.point_values({"startup_ramp": [("tt ramp", 1.0)]}, "startup_ramp", "ramp=1m")
+
+
+def test_every_row_at_several_values_is_in_the_configuration():
+    limits = dt.read_limits()
+    assert {row for _n, _c, row, _u, _p in dt.POINT_ROWS} <= set(limits)
+    assert limits["startup_peak"] == ("3 max (own)", 3)

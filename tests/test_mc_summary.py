@@ -132,3 +132,26 @@ def test_crossing_configuration_lists_its_own_corners():
     assert len(config["crossings"]) == 20
     assert "tt" in config["corners"] and "tt" not in config["crossings"]
     assert "iout" in config["benches"]
+
+
+def test_crossing_rows_at_several_values(tmp_path):
+    config = crossings.read_config(CASES / "typical_config.toml")
+    shutil.copytree(CASES / "typical_run" / "startup", tmp_path / "startup" / "tt")
+    shutil.copy(CASES / "typical_run" / "startup.status", tmp_path / "startup.tt.status")
+    [entry] = crossings.collect(config, tmp_path, ["startup"], ["tt"])
+    assert entry["code"] == 1 and entry["seconds"] == 246 and "error" not in entry
+    figures = {figure["row"]: figure for figure in entry["figures"]}
+    assert list(figures) == ["startup", "startup_ramp", "startup_peak"]
+    ramp = figures["startup_ramp"]
+    assert (ramp["worst"], ramp["where"], ramp["points"], ramp["met"]) == ("1.2424", "ramp=1u", 4, True)
+    assert crossings.point_text(ramp) == "ramp=1u, worst of 4"
+    assert crossings.point_text(figures["startup"]) == ""
+    peak = figures["startup_peak"]
+    assert (peak["worst"], peak["points"], peak["status"], peak["met"]) == ("37.968", 2, "missed on the schematic",
+                                                                            False)
+
+
+def test_crossing_run_at_another_corner_fails(tmp_path):
+    config = crossings.read_config(CASES / "typical_config.toml")
+    with pytest.raises(mc.SummaryError, match="not at ss_0c_1v95"):
+        crossings.bench_figures(config, "startup", "ss_0c_1v95", CASES / "typical_run" / "startup")

@@ -2,6 +2,7 @@
 """Record of the testbenches at the crossing corners, as reStructuredText."""
 
 import argparse
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -78,34 +79,56 @@ def gates(row, corner):
     return corner in row.get("corners", [corner])
 
 
+def bench_figures(config, bench, corner, folder):
+    """Every row of a bench at one corner, from the table.md and values.csv of its run.
+
+    A row that takes several values at the corner (at) gives the worst of them, its point
+    and how many values the run left."""
+    table_rows = read_table(Path(folder) / "spec" / "table.md")
+    values = read_rows(Path(folder) / "spec" / "values.csv")
+    figures = []
+    for row in rows_of(config, bench):
+        found = table_rows.get(row["about"])
+        figure = {"row": row["name"], "figure": row["figure"], "binding": gates(row, corner),
+                  "unit": row.get("unit", ""), "limit": found["Limit"] if found else limit_text(row)}
+        if found is None or row["name"] not in values:
+            figure.update(worst="not measured", where="", points=0, status="not measured", met=False)
+        else:
+            try:
+                finite = math.isfinite(float(found["Worst"]))
+            except ValueError:
+                finite = False
+            if not finite:
+                raise SummaryError(f"{folder}: worst value of {row['name']} unreadable: {found['Worst']!r}")
+            where = found["Where"]
+            if where.split()[:1] != [corner]:
+                raise SummaryError(f"{folder}: {row['name']} is at {where!r}, not at {corner}")
+            figure.update(worst=found["Worst"], where=where[len(corner):].strip(), points=len(values[row["name"]]),
+                          status=found["Status"], met=found["Status"].startswith("met"))
+        figures.append(figure)
+    return figures
+
+
 def collect(config, run, benches, corners):
     results = []
     for bench in benches:
         for corner in corners:
-            base = Path(run) / bench / corner
             code, seconds = read_status(Path(run) / f"{bench}.{corner}.status")
             entry = {"bench": bench, "corner": corner, "code": code, "seconds": seconds, "figures": [],
                      "log": f"{run}/{bench}.{corner}.log"}
             try:
-                table_rows = read_table(base / "spec" / "table.md")
-                values = read_rows(base / "spec" / "values.csv")
+                entry["figures"] = bench_figures(config, bench, corner, Path(run) / bench / corner)
             except SummaryError as error:
                 entry["error"] = str(error)
-                results.append(entry)
-                continue
-            for row in rows_of(config, bench):
-                found = table_rows.get(row["about"])
-                figure = {"row": row["name"], "binding": gates(row, corner), "unit": row.get("unit", ""),
-                          "limit": found["Limit"] if found else limit_text(row)}
-                if found is None or row["name"] not in values:
-                    figure.update(worst="not measured", where="", status="not measured", met=False)
-                else:
-                    where = found["Where"]
-                    figure.update(worst=found["Worst"], where=where.replace(corner, "").strip(),
-                                  status=found["Status"], met=found["Status"].startswith("met"))
-                entry["figures"].append(figure)
             results.append(entry)
     return results
+
+
+def point_text(figure):
+    """Where the worst value lies, and of how many when the row takes several."""
+    if figure["points"] > 1:
+        return f"{figure['where']}, worst of {figure['points']}".lstrip(", ")
+    return figure["where"]
 
 
 def limit_text(row):
@@ -152,14 +175,15 @@ def render(config, results, stamp, benches, corners):
         for figure in entry["figures"]:
             status = figure["status"] if figure["binding"] else f"{figure['status']} (gates nothing here)"
             figures.append([entry["corner"], figure["row"], figure["worst"], figure["unit"] or "",
-                            figure["where"] or "", figure["limit"], status])
+                            point_text(figure), figure["limit"], status])
     if figures:
         lines += table(["Corner", "Row", "Worst", "Unit", "Point", "Limit", "Status"], figures)
     lines += [
         "The status is the one that ``signoff sim`` gives. A row whose limit the specification "
         "states at the typical corner alone, and every stretch row, gates nothing at a crossing and "
-        "is shown for reference. The point is the supply and temperature of the worst figure where "
-        "a row sweeps them itself.", ""]
+        "is shown for reference. Where a row takes several values at a corner, such as a sweep of "
+        "supply and temperature or of the start-up testbench's supply ramp and dips, the worst is "
+        "shown with its point and the number of values.", ""]
 
     if failed:
         lines += ["Runs that gave no figures", "-------------------------", ""]

@@ -29,11 +29,14 @@ TEMPS = (0.0, 70.0)
 SUPPLIES = (1.6, 1.95)
 SUPPLY_TEMPS = [0.0, 27.0, 70.0]
 
-# waveform testbenches: the end of each transient and the figures each prints
+# waveform runs, by the folder of make datasheet: the testbench, its parameters (--at), the
+# end of the transient and the figures it prints
 WAVES = {
-    "startup": {"stop": 6e-3, "figures": ["t90_ms", "release_ms"]},
-    "startup_ramp1ms": {"stop": 5e-3, "figures": ["t90_ms", "release_ms"]},
-    "step": {"stop": 12e-3, "figures": ["up_pct", "settle_up_ms", "down_pct", "settle_down_ms"]},
+    "startup": {"bench": "startup", "at": {}, "stop": 6.01e-3, "figures": ["t90_ms", "release_ms"]},
+    "startup_ramp_1m": {"bench": "startup", "at": {"ramp": "1m"}, "stop": 7e-3,
+                        "figures": ["t90_ms", "release_ms"]},
+    "step": {"bench": "step", "at": {}, "stop": 12e-3,
+             "figures": ["up_pct", "settle_up_ms", "down_pct", "settle_down_ms"]},
 }
 STEP_UP, STEP_DOWN = 4e-3, 8e-3
 
@@ -42,7 +45,6 @@ EXTRACTED_RUN = ("signoff sim signoff/kaobi.toml model --corner CORNER --samples
                  "--out build/model/runs/CORNER (make model-cards)")
 SCHEMATIC_RUN = (f"signoff sim {CONFIG} model --corner CORNER --samples 0 -j 1 --schematic "
                  "--out build/datasheet/model_sch/CORNER")
-WAVE_RUN = f"signoff sim {CONFIG} BENCH --corner CORNER --samples 0 -j 1 --out build/datasheet/BENCH/CORNER"
 
 WIDTH_IN, HEIGHT_IN, DPI = 6.4, 4.2, 100
 # characters of a footer line at its size, in monospace, across the figure
@@ -286,8 +288,23 @@ def model_folder(base, corner):
     return Path(base) / corner / "spec" / "model" / corner
 
 
-def wave_folder(base, bench, corner):
-    return Path(base) / bench / corner / "spec" / bench / corner
+def point_name(corner, at):
+    """A run's folder under spec/BENCH, as signoff names it: the corner, then each parameter by name."""
+    return "_".join([corner] + [f"{name}_{at[name]}" for name in sorted(at)])
+
+
+def wave_folder(base, run, corner):
+    wave = WAVES[run]
+    return Path(base) / run / corner / "spec" / wave["bench"] / point_name(corner, wave["at"])
+
+
+def wave_run(run):
+    """The command of a waveform run and the files read from it, for a footer."""
+    wave = WAVES[run]
+    at = "".join(f" --at {name}={wave['at'][name]}" for name in sorted(wave["at"]))
+    folder = f"spec/{wave['bench']}/{point_name('CORNER', wave['at'])}/" if wave["at"] else ""
+    return (f"signoff sim {CONFIG} {wave['bench']} --corner CORNER --samples 0 -j 1{at} "
+            f"--out build/datasheet/{run}/CORNER: {folder}{wave['bench']}.dat, run.log")
 
 
 def need(folder, hint):
@@ -334,13 +351,13 @@ def load(args):
                                extracted / "circuit.dat", SUPPLIES),
             "model": sweep(select(grid, extracted / "model_grid.dat", temp_c=temp), "vdd_v",
                            extracted / "model_grid.dat", SUPPLIES)}
-    for bench, wave in WAVES.items():
-        data["waves"][bench] = {}
+    for run, wave in WAVES.items():
+        data["waves"][run] = {}
         for corner in CORNERS:
-            folder = wave_folder(args.waves, bench, corner)
+            folder = wave_folder(args.waves, run, corner)
             need(folder, "make datasheet makes it")
-            data["waves"][bench][corner] = {
-                "table": read_wave(folder / f"{bench}.dat", wave["stop"]),
+            data["waves"][run][corner] = {
+                "table": read_wave(folder / f"{wave['bench']}.dat", wave["stop"]),
                 "figures": read_printed(folder / "run.log", wave["figures"])}
     need(args.mc_run, "make mc300 makes it")
     data["mc"] = read_mc(args.mc_run, args.mc_stamp)
@@ -457,11 +474,11 @@ def draw_mc300_hist(plt, data, path):
     finish(fig, path, bottom)
 
 
-def draw_waves(plt, data, bench, path, title, marker):
+def draw_waves(plt, data, name, path, title, marker):
     fig = figure(plt)
     axes = fig.subplots(3, 1, sharex=True)
     for ax, corner in zip(axes, CORNERS):
-        run = data["waves"][bench][corner]
+        run = data["waves"][name][corner]
         table = run["table"]
         time_ms = [t * 1e3 for t in table["time"]]
         for output, colour in zip(OUTPUTS, ("tab:blue", "tab:orange", "tab:green")):
@@ -488,7 +505,7 @@ def draw_waves(plt, data, bench, path, title, marker):
     axes[-1].set_xlabel("Time (ms)", fontsize=8)
     axes[-1].set_xlim(0, time_ms[-1])
     axes[0].set_title(title, fontsize=8)
-    bottom = footer(fig, data["commit"], [WAVE_RUN.replace("BENCH", bench) + f": {bench}.dat, run.log"])
+    bottom = footer(fig, data["commit"], [wave_run(name)])
     finish(fig, path, bottom)
 
 
@@ -526,7 +543,7 @@ def draw_supply_step(plt, data, path):
             if row == 2:
                 ax.set_xlabel(f"Time from the step {name} (ms)", fontsize=8)
     axes[2][1].legend(fontsize=6, ncol=3, loc="lower right")
-    bottom = footer(fig, data["commit"], [WAVE_RUN.replace("BENCH", "step") + ": step.dat, run.log"])
+    bottom = footer(fig, data["commit"], [wave_run("step")])
     finish(fig, path, bottom)
 
 
@@ -570,7 +587,7 @@ def plots(args):
             p, d, "startup", f, "Outputs after a 10 us supply ramp (grey: 10% about ISRC's final value; "
             "dashed: t90, every output\nwithin 10% and the injector released)", 0.0)),
         ("startup_1ms.png", lambda p, d, f: draw_waves(
-            p, d, "startup_ramp1ms", f, "Outputs after a 1 ms supply ramp (grey: 10% about ISRC's final value; dotted: "
+            p, d, "startup_ramp_1m", f, "Outputs after a 1 ms supply ramp (grey: 10% about ISRC's final value; dotted: "
             "end of the ramp;\ndashed: t90, counted from the end of the ramp)", 1.0)),
         ("supply_step.png", draw_supply_step),
         ("core_layout.png", draw_core_layout),

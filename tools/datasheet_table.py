@@ -28,13 +28,30 @@ OUTPUT_ROWS = [
 DYNAMIC_ROWS = [
     ("Start-up time to 10%", "10 us ramp", "startup", "ms"),
     ("Start-up injector release", "10 us ramp", "startup_release", "ms"),
-    ("Start-up time to 10%", "after a 1 ms ramp", "startup_ramp1ms", "ms"),
-    ("Start-up time to 10%", "after a 10 ms ramp", "startup_ramp10ms", "ms"),
     ("Excursion, supply step up", "0.35 V in 1 us", "step_up_excursion", "%"),
     ("Excursion, supply step down", "0.35 V in 1 us", "step_down_excursion", "%"),
     ("Settling to 1%, step up", "0.35 V in 1 us", "step_up_settle", "ms"),
     ("Settling to 1%, step down", "0.35 V in 1 us", "step_down_settle", "ms"),
     ("CTAT follower phase margin", "", "pm_ctat", "deg"),
+]
+
+# rows that take several values at each corner (at), one line a value: label, conditions, row name,
+# unit, and the value's parameters as the run names them; every value of a row must be listed
+POINT_ROWS = [
+    ("Start-up time to 10%", "after a 1 us ramp", "startup_ramp", "ms", "ramp=1u"),
+    ("Start-up time to 10%", "after a 1 ms ramp", "startup_ramp", "ms", "ramp=1m"),
+    ("Start-up time to 10%", "after a 10 ms ramp", "startup_ramp", "ms", "ramp=10m"),
+    ("Start-up time to 10%", "after a 50 ms ramp", "startup_ramp", "ms", "ramp=50m"),
+    ("Start-up peak against final output", "10 us ramp", "startup_peak", "", "ramp=10u"),
+    ("Start-up peak against final output", "1 ms ramp", "startup_peak", "", "ramp=1m"),
+    ("Recovery to 10%, supply dip", "to 0 V for 20 us", "dip_recovery", "ms", "dip_hold=20u dip_level=0"),
+    ("Recovery to 10%, supply dip", "to 0 V for 1 ms", "dip_recovery", "ms", "dip_hold=1m dip_level=0"),
+    ("Recovery to 10%, supply sag", "to 0.6 V for 1 ms", "sag_recovery", "ms", "dip_hold=1m dip_level=0.6"),
+    ("Recovery to 10%, supply sag", "to 0.8 V for 1 ms", "sag_recovery", "ms", "dip_hold=1m dip_level=0.8"),
+    ("Recovery to 10%, slow supply sag", "to 0.6 V in 1 ms and back in 1 ms", "slow_sag_recovery", "ms",
+     "dip_fall=1m dip_hold=1u dip_level=0.6 dip_rise=1m"),
+    ("Recovery to 10%, dip train", "ten dips to 0 V of 5 us, one every 50 us", "dip_train_recovery", "ms",
+     "dip_count=10 dip_hold=5u dip_level=0 dip_period=50u"),
 ]
 
 # figures of the model testbench: label, conditions, figure, unit, the row that holds it
@@ -104,6 +121,45 @@ def corner_values(rows, name, unit=1.0):
             raise SummaryError(f"row {name} has more than one figure at {corner}")
         values[corner] = value * unit
     return values
+
+
+def parameters(text):
+    """Parameters of a value as signoff writes them after the corner, name=value, in any order."""
+    pairs = {}
+    for word in text.split():
+        name, sign, value = word.partition("=")
+        if not sign or not name or not value or name in pairs:
+            raise SummaryError(f"parameters unreadable: {text!r}")
+        pairs[name] = value
+    return pairs
+
+
+def point_values(rows, name, point):
+    """A row's figure at each corner at one set of parameters, for rows that take several values."""
+    wanted = parameters(point)
+    values = {}
+    for where, value in rows.get(name, []):
+        corner, _, rest = where.partition(" ")
+        if parameters(rest) != wanted:
+            continue
+        if corner in values:
+            raise SummaryError(f"row {name} has more than one figure at {corner} {point}")
+        values[corner] = value
+    return values
+
+
+def unlisted_points(rows, listed):
+    """Values of the listed rows that no line of the table shows."""
+    shown = {}
+    for name, point in listed:
+        shown.setdefault(name, []).append(parameters(point))
+    unlisted = []
+    for name, wanted in shown.items():
+        for where, _value in rows.get(name, []):
+            point = where.partition(" ")[2]
+            if parameters(point) not in wanted:
+                unlisted.append(f"{name} at {point}")
+    return sorted(set(unlisted))
 
 
 def spread(values, corners=CORNERS):
@@ -212,6 +268,15 @@ def build(run, datasheet, mc300, stamp):
         max(p[1] for p in power.values()), "nW", "", "E")
     for name, condition, row, unit in DYNAMIC_ROWS:
         add(name, condition, *spread(corner_values(rows, row)), unit, limits[row][0], "E")
+    unlisted = unlisted_points(rows, [(row, point) for _n, _c, row, _u, point in POINT_ROWS])
+    if unlisted:
+        raise SummaryError(f"the table lists no line for {', '.join(unlisted)}")
+    for name, condition, row, unit, point in POINT_ROWS:
+        try:
+            values = spread(point_values(rows, row, point))
+        except SummaryError as error:
+            raise SummaryError(f"row {row} at {point}: {error}") from None
+        add(name, condition, *values, unit, limits[row][0], "E")
     for name, condition, values, key, unit, source in [
             ("CTAT follower loop gain T(0)", "", stability, "ctat_t0", "", "E"),
             ("Oguey loop return ratio T(0)", "", stability, "bias_t0", "", "E"),

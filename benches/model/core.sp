@@ -7,7 +7,7 @@ KAOBI model block run: VX and the copy to the bank against Mref's current, tempe
 * the bias block gives the cascode biases; a current sink stands for Mref on
 * VX, and a source at the bank's input voltage takes the copy
 Vdd vdd 0 1.8
-Xbias vdd 0 pb nb pcas ncas oguey_bias
+Xbias vdd 0 pb nb pcas ncas g oguey_bias
 Xcore vdd 0 pcas ncas pc vx iout sense ptat_core
 
 * SENSE into the start-up's sense diode alone, as the start-up has it (Mr);

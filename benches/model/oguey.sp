@@ -5,7 +5,7 @@ KAOBI model block run: Oguey bias current against temperature and supply
 .include @NETLIST@
 
 Vdd vdd 0 1.8
-Xbias vdd 0 pb nb pcas ncas oguey_bias
+Xbias vdd 0 pb nb pcas ncas g oguey_bias
 
 * a PB copy as ctat_gen's Mb1 makes it, two bias units under a PCAS cascode,
 * into a source at Md's gate voltage

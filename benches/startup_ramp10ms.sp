@@ -1,65 +1,0 @@
-kaobi start-up from a 10 ms supply ramp
-
-* trapezoidal integration rings on capacitor currents once the time step grows
-.option method=gear
-
-.include spice/ctat_gen.sp
-.include spice/kaobi.sp
-
-.param ramp=10m
-
-Vdd vdd 0 pwl(0 0 {ramp} {vdd})
-Vrx vrx 0 pwl(0 0 {ramp} {vdd})
-Xdut vdd 0 isrc isnk1 isnk2 kaobi
-
-* receiver mirror inputs
-Vsrc isrc src 0
-XLsrc src src 0 0 sky130_fd_pr__nfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Vsnk1 rx1 isnk1 0
-XLsnk1 rx1 rx1 vrx vrx sky130_fd_pr__pfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Vsnk2 rx2 isnk2 0
-XLsnk2 rx2 rx2 vrx vrx sky130_fd_pr__pfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-.control
-set num_threads=1
-save i(vsrc) i(vsnk1) i(vsnk2) i(v.xdut.xstart.vinj)
-tran 2u 14m 0 5u
-
-* final values over the last 0.5 ms
-meas tran src avg i(vsrc) from=13.5m to=14m
-meas tran snk1 avg i(vsnk1) from=13.5m to=14m
-meas tran snk2 avg i(vsnk2) from=13.5m to=14m
-meas tran injector avg i(v.xdut.xstart.vinj) from=13.5m to=14m
-
-* last time each output is more than 10% off its final value
-let t_src = vecmax((abs(i(vsrc) - src) gt 0.1*src)*time)
-let t_snk1 = vecmax((abs(i(vsnk1) - snk1) gt 0.1*snk1)*time)
-let t_snk2 = vecmax((abs(i(vsnk2) - snk2) gt 0.1*snk2)*time)
-
-* an injector still above 100 pA holds t90 at the end of the run
-let t_release = vecmax((abs(i(v.xdut.xstart.vinj)) gt 100p)*time)
-
-let t_last = t_src
-if t_snk1 > t_last
-  let t_last = t_snk1
-end
-if t_snk2 > t_last
-  let t_last = t_snk2
-end
-if t_release > t_last
-  let t_last = t_release
-end
-
-* both counted from the end of the ramp, zero if already settled there
-let t90_ms = (t_last - 10m)*1e3
-if t90_ms < 0
-  let t90_ms = 0
-end
-let release_ms = (t_release - 10m)*1e3
-if release_ms < 0
-  let release_ms = 0
-end
-let injector_pa = abs(injector)*1e12
-print t90_ms release_ms injector_pa
-.endc
-.end

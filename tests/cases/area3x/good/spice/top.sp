@@ -1,0 +1,4 @@
+.subckt top VDD VSS
+Xblk VDD VSS PB NB blk
+Cw_pb PB VSS 10f
+.ends

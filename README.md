@@ -144,8 +144,15 @@ matplotlib there for the datasheet plots. Only a run whose
 last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is on the pending list.
 
-Typical characterisation, with the gm/ID tables, the error budget and the drawn
-core, every testbench at tt:
+The typical characterisation builds the gm/ID tables, the error budget and the
+drawn core, then runs every testbench at tt side by side, one core each
+(TYPICAL_JOBS sets how many at a time), in about five minutes, most of them in
+the start-up testbench. It ends with one table of every row at tt, with its
+figure, limit, value and the status that `signoff sim` gives, also written to
+build/typical/table.md. A row that takes several values, such as the start-up
+testbench's supply ramps and dips, shows its worst. Rows over mismatch samples
+and those of the model testbench are not run. The target fails after the table
+when a run exits non-zero, which a missed row does:
 
     make typical
 
