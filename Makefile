@@ -126,9 +126,10 @@ mc300: layout
 	$(MC300_RUN) || echo "signoff sim exit $$?"
 	$(PYTHON) tools/mc_summary.py summary build/mc300.json $(MC300_OUT) doc/mc300.rst
 
-# every testbench at every crossing corner, outside CI, two single-core runs at a time
+# every testbench at every crossing corner, outside CI, CROSSINGS_JOBS single-core runs at a time
 CROSSINGS_CONFIG := signoff/outside_ci/crossings.toml
 CROSSINGS_OUT := build/crossings
+CROSSINGS_JOBS ?= 2
 CROSSING_BENCHES ?= $(shell $(PYTHON) tools/crossings.py benches $(CROSSINGS_CONFIG))
 CROSSING_CORNERS ?= $(shell $(PYTHON) tools/crossings.py corners $(CROSSINGS_CONFIG))
 crossings: layout
@@ -136,7 +137,7 @@ crossings: layout
 	$(PYTHON) tools/mc_summary.py stamp --target crossings $(CROSSINGS_OUT)/stamp.json -- \
 	  signoff sim $(CROSSINGS_CONFIG) BENCH --corner CORNER --samples 0 -j 1 --out $(CROSSINGS_OUT)/BENCH/CORNER
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done | \
-	  xargs -P 2 -n 2 sh -c 'start=$$(date +%s); \
+	  xargs -P $(CROSSINGS_JOBS) -n 2 sh -c 'start=$$(date +%s); \
 	    signoff sim $(CROSSINGS_CONFIG) $$0 --corner $$1 --samples 0 -j 1 --out $(CROSSINGS_OUT)/$$0/$$1 \
 	      > $(CROSSINGS_OUT)/$$0.$$1.log 2>&1; \
 	    echo "$$? $$start $$(date +%s)" > $(CROSSINGS_OUT)/$$0.$$1.status'

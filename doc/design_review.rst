@@ -71,17 +71,17 @@ or in a testbench, and the last column names the run that covers it.
        the settled transient and prints 0 when it differs. The follower gives
        its phase margin at the crossing. A positive-feedback loop prints 180
        only with T(0) between 0.1 and 0.9 and a peak gain below 0.9.
-     - pm_bias, pm_ctat, pm_ptat; the planted start-up fault
+     - pm_bias, pm_ctat, pm_ptat
    * - R8
      - A start-up that releases at a fixed sub-nA threshold never releases at
        ff, 70 C, and t90 taken against the run's own final value still passes.
      - misses accuracy at ff_hot, silently
      - The start-up senses the Mref branch with a quarter M22 unit whose
-       source sits on VX, and releases once that current, through a mirror of
-       gain ten, passes a copy of about a thousandth of the injector drive
-       (see C6). Released, the injector gates sit at VSS and pass 9.4 pA at
-       ff, 70 C, 1.95 V. The startup testbench prints the injector current and
-       judges err_pct against 10 nA.
+       source sits on VX, and stops injecting once that current, through a
+       gain of eight, passes a third of an injection reference unit, about a
+       third of the final sense current at tt. Released, the injector passes
+       2 pA at tt and 5.4 pA at ff, 70 C, 1.95 V. The startup testbench prints the
+       injector current and judges err_pct against 10 nA.
      - startup and function
    * - R9
      - A deck sees one corner's models, so no run can measure the 27 C
@@ -177,7 +177,7 @@ numbers C1 to C8.
        M22 unit on the Mref branch, through a mirror of gain ten, lifts that
        node once its current passes a copy of about a thousandth of the
        drive, and the drive then turns off.
-     - startup_ramp1ms and startup_ramp10ms rows at every corner
+     - startup_ramp row (1 us, 1 ms, 10 ms and 50 ms ramps) at every corner
    * - C7
      - pm_bias and pm_ptat print 180 by convention and hide how close each
        return ratio comes to one.
@@ -194,3 +194,88 @@ numbers C1 to C8.
        factor near 1.69 at 27 C, and Mref's triode factor as
        1 - exp(-VX/UT).
      - model row, met within 0.26% at the three corners
+   * - D1
+     - After VDD dips to 0 V for 50 us, or sags to 0.6 V for 1 ms, every
+       output stays at 10 to 80 pA at tt, ss_cold and ff_hot. The start-up's
+       run node, coupled back to about 1 V by the returning supply, holds its
+       own drive off, so the released state survives with the loops dead.
+     - the reference dies for good on a brown-out
+     - The decision node kick is coupled to VDD, so a returning supply lifts
+       it into injection, and an always-on chain pulls it there while the
+       sensed Mref current is low. Injection stops only when the sense passes
+       the injection reference's threshold. The planted start-up fault puts
+       that capacitor on VSS and misses dip_recovery at tt and ss_cold; it
+       replaces the earlier fault (the hold capacitor on VDD), whose node no
+       longer exists.
+     - dip_recovery, sag_recovery, slow_sag_recovery, dip_train_recovery at
+       every corner; the planted start-up fault
+   * - D2
+     - From a 10 us ramp each output peaks at 27 to 38 times its final value
+       for 0.1 to 0.4 ms.
+     - the receiver draws about 1 uA of bias at power-up
+     - PB and PC are pulled hard only down to a replica of the bias unit, and
+       the triode gate is precharged by a follower to just below its final
+       voltage, so the loops finish at their own current.
+     - startup_peak (10 us and 1 ms ramps) at every corner
+   * - D3
+     - sigma/mu is 2.96% over 30 samples at tt and 3.10% over 100 samples at
+       ss_cold, with no margin on the 3% row.
+     - the main figure has no margin
+     - The start-up is sized for three times today's gate area on PB and on
+       the triode gate, recorded with make startup-3x. The resize itself is
+       step 2 of the plan after the specification.
+     - mismatch and mismatch_stretch rows; step 2
+   * - D4
+     - Box tempco at tt is 245 ppm/C, with I(T) a parabola centred near 45 C.
+     - misses the stretch row tc_typical
+     - Step 2 of the plan after the specification.
+     - tc_typical, tc; step 2
+   * - D5
+     - The follower's phase margin fell to 52.6 degrees when the pair grew.
+     - costs stability margin
+     - Step 2 of the plan after the specification.
+     - pm_ctat; step 2
+   * - D6
+     - oguey_bias, ptat_core, ctat_gen, startup and the top-level wiring are
+       schematics with estimated wire loads.
+     - the whole circuit is not verified as drawn
+     - Step 3 of the plan after the specification.
+     - analog configurations of each leaf and of the top; step 3
+   * - D7
+     - The CTAT tail node sits at 2.7 to 3.2 UT, under the 4 UT that R11
+       asks for, while the comment beside M17 claims 4 UT.
+     - costs headroom and matching margin
+     - Step 2 of the plan after the specification, with the pair and Md
+       resized together.
+     - a printed tail voltage at every corner; step 2
+   * - E1
+     - A fixed injector cannot both hold the start-up peak within 3 times and
+       start a PB line three times larger within 2 ms.
+     - misses start-up or peak after the resize
+     - The pulls on PB and PC fade below a replica's level, the triode gate
+       is precharged, and the reference for both follows two threshold
+       voltages rather than the supply. A copy in which every device on PB
+       and on the triode gate has three times its gate area at the same W/L
+       starts within 2 ms at every corner.
+     - startup, startup_peak, dip_recovery; the run of make startup-3x
+       recorded in the design failures
+   * - E2
+     - With a power-down pin low, step 1's rule would inject against the
+       park switches.
+     - step 4 cannot meet its rows
+     - The always-on pull on kick is one pfet stack and the injection
+       reference is gated by kickb, so EN can gate both in step 4.
+     - step 4
+   * - E3
+     - 1.3% by sensitivity is out of reach as first planned, because Md, the
+       pair and the bank's 150 um2 bound it.
+     - the stated target breaks headroom, area or start-up
+     - Step 2 of the plan after the specification.
+     - mismatch rows; step 2
+   * - E4
+     - Signing off the drawn top on one layout cannot run the loop-break and
+       injector rows.
+     - rows that cannot run fail
+     - Step 3 of the plan after the specification. The start-up's probes
+       Vinj and Vpush become pin pairs there.
+     - stability and start-up rows on the extracted leaves; step 3

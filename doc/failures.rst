@@ -102,6 +102,70 @@ Circuit
        in place of VSS never started the Oguey.
      - Not fixed. The design stays at 2.82% by sensitivity. A start-up that
        bounds the triode gate node's charge would allow the larger PB line.
+   * - After VDD dipped from 1.8 V to 0 V for 50 us, or sagged to 0.6 V for
+       1 ms, every output stayed at 10 to 80 pA at tt, ss_cold and ff_hot,
+       10 ms after the supply's return. From a 10 us ramp each output peaked
+       at 27 to 38 times its final value.
+     - The start-up latched its released state on a node (run) that the
+       returning supply coupled up to about 1 V, where it also held the
+       injector's drive off, so only junction leakage could undo it. The
+       injector pulled PB and PC with a few hundred nA until the Mref branch
+       was sensed, so every line overshot.
+     - The decision node is coupled to VDD by 0.8 pF, so every return of the
+       supply ends in injection, and an always-on diode chain pulls it toward
+       injection while the sensed Mref current is low. While injecting, a
+       reference of about two threshold voltages across a long nfet sets the
+       release threshold and the clamp levels, and PB and PC are pulled hard
+       only down to a replica of the bias unit. The brown-out rows hold at
+       every corner and crossing, and the peak is 1.9 to 2.1 times.
+   * - A threshold built from an always-on chain of three diodes missed the
+       dead loops after a sag at ss, 0 C.
+     - The chain carries 0.05 nA at ss, 0 C, 1.6 V and 5.5 nA at ff, 70 C,
+       1.95 V. At the cold corner a loop left with a few percent of its
+       current by charge on VCTAT and gate22 senses above it, and at the hot
+       corner a tenth of the chain would already sit near the release.
+     - The chain only pulls toward injection. The decision to keep injecting
+       compares the sense with the injection reference, and the supply's
+       return re-arms the injection through the kick capacitor.
+   * - A reference from a strong-inversion pfet with its gate on VSS put the
+       PB clamp at 0.45 times the final current at ss, 0 C, 1.6 V and at 2.9
+       times at ff, 70 C, 1.95 V, so the first was slow and the second
+       peaked at 4 times.
+     - Its current goes with (VDD - VT) squared, and the supply's 22% range
+       alone gives a factor of 2.2.
+     - The reference is two wide nfet diodes at about two threshold voltages
+       driving a long nfet in strong inversion, fed by that pfet. It does not
+       follow the supply and falls with temperature, where the loops are
+       fast: 41 nA at ss, 0 C, 37 nA at tt, 25 nA at ff, 70 C.
+   * - With PB and PC pulled to their final levels, the start-up still took
+       2.5 ms with three times the gate area, and settled with a 0.9 ms tail.
+     - The triode gate node settles by itself in about 0.3 ms (0.9 ms with
+       three times its gate area), and any gate error left at release
+       decays with that time.
+     - A follower from a six-segment replica of the gate diode precharges
+       the gate to just below its final voltage. The follower's bias, pulled
+       from the gate node, keeps the gate from overshooting while the bias
+       loop is clamped.
+   * - The tail boost of the CTAT pair at four units lifted the start-up
+       peak from 1.8 to 3.1 times at ss_cold.
+     - A larger tail takes the pair out of weak inversion and shifts its
+       built-in offset, so VCTAT and Mref's current rise while injecting.
+     - One unit.
+   * - The release inverter's threshold near 0.63 V at ss, 0 C left kick
+       resting at 0.45 to 0.55 V after a slow sag at fs, 0 C, 1.6 V, released,
+       with the loops recovering for 3.7 ms.
+     - A dead loop's leftover sense current balanced the always-on pull with
+       kick below the inverter threshold.
+     - A weak pfet (0.42/20) and a strong nfet (3/1) set the threshold near
+       the nfet threshold voltage.
+   * - Narrow copies of a mirror gave a sense gain of 4 where the widths
+       asked for 40, and an injection reference twice as strong as planned.
+     - The 0.5 um pfet bin has a lower threshold than the 10 um one.
+     - Every ratio in the start-up is a count of equal units.
+   * - Every nfet of W 0.42 um and L 20 um left ss, 0 C without an operating
+       point at zero supply, and the transient stopped at its first step.
+     - That bin's ss model has a singular source node at zero bias.
+     - The start-up's nfets in long stacks use W 0.5 um.
 
 Testbenches
 -----------

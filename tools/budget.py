@@ -57,7 +57,7 @@ CURRENT_LINES_NA = [
     ("ptat_core", "M21, M22 and the bank copy", 30.0),
     ("mirror_bank", "sourced output", 10.0),
     ("mirror_bank", "internal diodes", 10.0),
-    ("startup", "released injector", 0.1),
+    ("startup", "always-on chain, its copy and the sense copy", 1.8),
 ]
 
 

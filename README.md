@@ -24,22 +24,38 @@ slope difference between a short Md and a long Mref of the same flavour.
                               |                    VX about 44 mV                  --> ISNK2
                               +---> ref_mos <------+
                                    Md, Mref
- startup: injects into PB and PC from a DC condition, released by a sense device on the Mref branch
+ startup: clamped pulls on PB and PC and a precharge of the triode gate, until the sensed Mref current is up
 ```
 
 | Block | Ports | Function |
 |---|---|---|
-| oguey_bias | VDD VSS PB NB PCAS NCAS | weak-inversion pair with a stacked triode nfet, gate drive, cascode biases |
-| ctat_gen | VDD VSS PB NB PCAS NCAS V1 VCTAT | copy of Ibias into Md, pair tail, 1 pF on VCTAT |
+| oguey_bias | VDD VSS PB NB PCAS NCAS G | weak-inversion pair with a stacked triode nfet, gate drive, cascode biases; G is the triode gate |
+| ctat_gen | VDD VSS PB NB PCAS NCAS V1 VCTAT TAIL | copy of Ibias into Md, pair tail, 1 pF on VCTAT |
 | ctat_pair | VDD VSS V1 VFB VCTAT TAIL PCAS NCAS | M17, M18, pfet load M13, M14 and their cascodes |
 | ref_mos | VX VCTAT V1 VSS | Md and Mref |
 | ptat_core | VDD VSS PCAS NCAS PC VX IOUT SENSE | beta-multiplier with Mref as its degeneration, copy to the bank, start-up sense |
 | mirror_bank | VDD VSS IIN ISRC ISNK1 ISNK2 | stacked diodes, cascoded source and sinks |
-| startup | VDD VSS PB PC SENSE | injectors driven while the sensed Mref current is below a threshold |
+| startup | VDD VSS PB PC PCAS TG TAIL SENSE | injects while the sensed Mref current is below its threshold |
 | kaobi | VDD VSS ISRC ISNK1 ISNK2 | top level |
 
 Zero-volt sources in oguey_bias, ctat_gen and ptat_core (Vloop) and in
-startup (Vinj) are probe points for the testbenches and carry no signal.
+startup (Vinj, Vpush) are probe points for the testbenches and carry no signal.
+
+The start-up injects while the current sensed on the Mref branch is low, from
+any supply history. Its decision node is coupled to VDD by 0.8 pF, so every
+return of the supply begins with injection, and an always-on chain of three
+diodes (0.65 nA at tt, 0.05 nA at ss, 0 C, 1.6 V and 5.5 nA at ff, 70 C,
+1.95 V) pulls the node the same way, through a copy at half its current.
+While injecting, a reference of about two threshold voltages across a long
+nfet (37 nA at tt) sets three things: the release threshold, a clamp that
+pulls PB and PC hard only down to a replica of the 20/40 bias unit, and a
+follower that precharges the Oguey's triode gate (TG on the top level) to
+just below its final voltage. It also pulls PCAS and the CTAT pair's tail
+with one unit each. Once the sense passes the threshold, the reference and
+every pull switch off and the injector passes 2 to 5 pA. The loops then
+finish at their own current, and no output rises past 2.1 times its final
+value during start-up. With the chain's copy and the sense copy, the
+start-up draws 1.8 nA at tt when released.
 ctat_pair takes the follower's feedback on VFB, so that the drawn pair holds
 no source and the loop break sits in ctat_gen.
 
