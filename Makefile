@@ -130,6 +130,7 @@ mc300: layout
 CROSSINGS_CONFIG := signoff/outside_ci/crossings.toml
 CROSSINGS_OUT := build/crossings
 CROSSINGS_JOBS ?= 2
+CROSSINGS_PAGE ?= doc/crossings.rst
 CROSSING_BENCHES ?= $(shell $(PYTHON) tools/crossings.py benches $(CROSSINGS_CONFIG))
 CROSSING_CORNERS ?= $(shell $(PYTHON) tools/crossings.py corners $(CROSSINGS_CONFIG))
 crossings: layout
@@ -142,7 +143,7 @@ crossings: layout
 	      > $(CROSSINGS_OUT)/$$0.$$1.log 2>&1; \
 	    echo "$$? $$start $$(date +%s)" > $(CROSSINGS_OUT)/$$0.$$1.status'
 	$(PYTHON) tools/crossings.py summary $(CROSSINGS_CONFIG) $(CROSSINGS_OUT)/stamp.json $(CROSSINGS_OUT) \
-	  doc/crossings.rst --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS)
+	  $(CROSSINGS_PAGE) --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS)
 
 # start-up testbench at three corners on a copy of the project whose devices gated by PB or by the
 # Oguey triode gate have three times their gate area at the same W/L, outside CI; spice/ itself and

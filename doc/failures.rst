@@ -158,6 +158,19 @@ Circuit
        kick below the inverter threshold.
      - A weak pfet (0.42/20) and a strong nfet (3/1) set the threshold near
        the nfet threshold voltage.
+   * - At the crossings the start-up misses four corners: every start-up
+       and brown-out time is 2.09 to 2.41 ms at sf, 70 C, 1.6 V, the peak is
+       3.17 and 3.53 times at fs, 0 C, 1.8 and 1.95 V, and the slow sag takes
+       2.30 ms at fs, 27 C, 1.6 V (``make crossings`` with
+       CROSSING_BENCHES=startup, doc/crossings_startup.rst).
+     - The injection reference goes with the square of the nfet threshold,
+       so it is weakest with fast nfets hot at low supply and strongest with
+       slow nfets cold at high supply, while the PB and PC clamps follow a
+       pfet replica.
+     - Not fixed, and listed as pending. At a fixed feed a reference built the
+       same way from pfets moves the other way between sf and fs (51 against
+       45 nA cold, 26 against 23 nA hot), so half of each would cancel the
+       skew; that is the next attempt.
    * - Narrow copies of a mirror gave a sense gain of 4 where the widths
        asked for 40, and an injection reference twice as strong as planned.
      - The 0.5 um pfet bin has a lower threshold than the 10 um one.

@@ -67,40 +67,45 @@ from the Mref branch into the start-up's sense mirror.
 ## Results
 
 Every figure below comes from one `signoff run signoff/kaobi.toml` (SIGNOFF
-PASS) on the testbenches, netlists and configuration of commit d8e4ec7, with
+PASS) on the testbenches, netlists and configuration of commit 748650f, with
 ref_mos, ctat_pair and mirror_bank simulated from their extracted layouts (Magic, capacitance only) and the other blocks from their
 schematics (junction areas and estimated wire loads). The typical corner is tt,
 1.8 V, 27 C. The worst case is taken over tt, ss_cold (ss, 1.6 V, 0 C) and
 ff_hot (ff, 1.95 V, 70 C). Rows marked as the project's own are not in the
-specification.
+specification. Start-up and brown-out times are counted from the supply's last
+return to its full value, and include the injector's release below 100 pA.
 
 | Figure | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| Worst output against 10 nA at 27 C, 1.8 V | 2% | 0.42% | | |
-| Worst output against 10 nA, 0/27/70 C and 1.6/1.8/1.95 V | 12.5% | 1.83% | 3.82% | ss_cold, 0 C, 1.95 V |
-| Output after power-up against 10 nA | 12.5% | 0.40% | 3.64% | ss_cold |
-| Box temperature coefficient, 0 to 70 C | 500 ppm/C | 245 ppm/C | 383 ppm/C | ss_cold |
-| Box temperature coefficient at tt (stretch) | 150 ppm/C | 245 ppm/C | | unmet, stretch |
+| Worst output against 10 nA at 27 C, 1.8 V | 2% | 0.39% | | |
+| Worst output against 10 nA, 0/27/70 C and 1.6/1.8/1.95 V | 12.5% | 1.80% | 3.80% | ss_cold, 0 C, 1.95 V |
+| Output after power-up against 10 nA | 12.5% | 0.36% | 3.62% | ss_cold |
+| Box temperature coefficient, 0 to 70 C | 500 ppm/C | 252 ppm/C | 400 ppm/C | ss_cold |
+| Box temperature coefficient at tt (stretch) | 150 ppm/C | 252 ppm/C | | unmet, stretch |
 | Source sigma/mu, 30 samples | 3% | 2.96% | | |
 | Source sigma/mu, 30 samples (stretch) | 1.5% | 2.96% | | unmet, stretch |
 | Sink-to-sink sigma, 30 samples | 1% | 0.45% | | |
-| Line sensitivity, 1.6 to 1.95 V | 1 %/V | 0.42 %/V | 0.45 %/V | ss_cold |
-| Start-up t90 after a 10 us ramp | 2 ms | 1.25 ms | 1.42 ms | ss_cold |
-| Injector release after a 10 us ramp (own) | 2 ms | 0.21 ms | 0.42 ms | ss_cold |
-| Start-up t90 after the end of a 1 ms ramp (own) | 2 ms | 1.07 ms | 1.27 ms | ss_cold |
-| Start-up t90 after the end of a 10 ms ramp (own) | 2 ms | 0 ms | 0 ms | every corner |
-| Excursion after a 0.35 V step up in 1 us (own) | 10% | 6.98% | 7.36% | ss_cold |
-| Excursion after a 0.35 V step down in 1 us (own) | 10% | 7.25% | 7.70% | ss_cold |
+| Line sensitivity, 1.6 to 1.95 V | 1 %/V | 0.44 %/V | 0.47 %/V | ss_cold |
+| Start-up t90 after a 10 us ramp | 2 ms | 1.50 ms | 1.51 ms | ff_hot |
+| Injector release after a 10 us ramp (own) | 2 ms | 0.92 ms | 1.05 ms | ss_cold |
+| Start-up after a 1 us, 1 ms, 10 ms and 50 ms ramp (own) | 2 ms | 1.50 ms | 1.51 ms | ff_hot, 1 us |
+| Highest output during start-up against its final value, 10 us and 1 ms ramps (own) | 3 | 2.03 | 2.10 | ss_cold, 10 us |
+| Recovery after dips to 0 V of 20 us and 1 ms (own) | 2 ms | 1.26 ms | 1.37 ms | ff_hot, 1 ms |
+| Recovery after sags to 0.6 V and 0.8 V for 1 ms (own) | 2 ms | 0.89 ms | 1.20 ms | ff_hot, 0.6 V |
+| Recovery after a sag to 0.6 V in 1 ms and back in 1 ms (own) | 2 ms | 0.59 ms | 0.85 ms | ff_hot |
+| Recovery after ten dips to 0 V of 5 us, 50 us apart (own) | 2 ms | 0.87 ms | 1.28 ms | ff_hot |
+| Excursion after a 0.35 V step up in 1 us (own) | 10% | 6.99% | 7.37% | ss_cold |
+| Excursion after a 0.35 V step down in 1 us (own) | 10% | 7.27% | 7.71% | ss_cold |
 | Back within 1% after the step up (own) | 1 ms | 0.30 ms | 0.31 ms | ss_cold |
-| Back within 1% after the step down (own) | 1 ms | 0.30 ms | 0.32 ms | ss_cold |
-| Supply power | 250 nW at tt | 192 nW | | |
-| Verilog-A model against the transistors, 0 to 70 C, 1.6 to 1.95 V | 3% | 0.24% | 0.26% | ff_hot |
+| Back within 1% after the step down (own) | 1 ms | 0.30 ms | 0.31 ms | ss_cold |
+| Supply power | 250 nW at tt | 195 nW | | |
+| Verilog-A model against the transistors, 0 to 70 C, 1.6 to 1.95 V | 3% | 0.22% | 0.32% | ss_cold |
 | Model output against 10 nA at 27 C (own) | 12.5% | 0.31% | 1.77% | ss_cold |
 | Model box temperature coefficient, 0 to 70 C (own) | 500 ppm/C | 256 ppm/C | 380 ppm/C | ss_cold |
 | CTAT follower phase margin | 45 deg | 53.7 deg | 52.6 deg | ss_cold |
 | Oguey and PTAT loops, phase margin | 45 deg | 180 deg | | by convention, see below |
 
-A t90 of zero after the 10 ms ramp means every output is already within 10%
+A t90 of zero after the 10 ms and 50 ms ramps means every output is already within 10%
 of its final value, and the injector released, when the ramp ends.
 
 The Oguey bias and the PTAT core are positive-feedback loops whose return
@@ -181,10 +186,14 @@ Tests:
 Verilog-A model into build/model, `make signoff` runs the whole sign-off and
 `make ci` what CI runs. These targets run outside CI and write their results
 into doc/ or model/: `make mismatch-breakdown`, `make mc300` (300 mismatch
-samples at tt), `make crossings` (every testbench at the crossing corners),
-`make model-cards` (the model's parameter cards), `make model-sweeps` (the
-model's long sweeps) and `make datasheet` (the datasheet's plots and table,
-after `make signoff`, `make model-cards` and `make mc300`).
+samples at tt), `make crossings` (every testbench at the crossing corners;
+CROSSING_BENCHES, CROSSINGS_PAGE and CROSSINGS_JOBS narrow it, as for the
+start-up record in doc/crossings_startup.rst), `make model-cards` (the model's
+parameter cards), `make model-sweeps` (the model's long sweeps) and
+`make datasheet` (the datasheet's plots and table, after `make signoff`,
+`make model-cards` and `make mc300`). `make startup-3x` runs the start-up
+testbench on a copy whose devices on PB and on the Oguey's triode gate have
+three times their gate area, and writes build/area3x/summary.txt.
 
 ## Layout of the repository
 
