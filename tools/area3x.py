@@ -16,7 +16,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-NETS = ["kaobi:PB", "oguey_bias:g"]
+NETS = ["kaobi:PB", "kaobi:TG"]
 CONFIG = "signoff/kaobi.toml"
 KIT_MODELS = "sky130A/libs.tech/combined/continuous/models_fet.spice"
 
