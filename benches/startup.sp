@@ -87,6 +87,23 @@ if t_release > t_last
   let t_last = t_release
 end
 
+* end of the run against 10 nA, not against its own final value
+let err_pct = abs(src*1e9 - 10)*10
+let err_snk1 = abs(snk1*1e9 - 10)*10
+let err_snk2 = abs(snk2*1e9 - 10)*10
+if err_snk1 > err_pct
+  let err_pct = err_snk1
+end
+if err_snk2 > err_pct
+  let err_pct = err_snk2
+end
+
+* a dead or wrong reference is settled too, so every ramp and brown-out point
+* also holds the level: more than 12.5% off 10 nA holds t90 at the end of the run
+if err_pct > 12.5
+  let t_last = t_stop
+end
+
 * zero when already settled at the return
 let t90_ms = (t_last - t_back)*1e3
 if t90_ms < 0
@@ -107,16 +124,6 @@ if vecmax(i(vsnk2))/snk2 > peak_ratio
   let peak_ratio = vecmax(i(vsnk2))/snk2
 end
 
-* end of the run against 10 nA, not against its own final value
-let err_pct = abs(src*1e9 - 10)*10
-let err_snk1 = abs(snk1*1e9 - 10)*10
-let err_snk2 = abs(snk2*1e9 - 10)*10
-if err_snk1 > err_pct
-  let err_pct = err_snk1
-end
-if err_snk2 > err_pct
-  let err_pct = err_snk2
-end
 print t90_ms release_ms injector_pa peak_ratio err_pct
 
 * waveforms for the datasheet plots, at the transient's own time points,
@@ -127,7 +134,8 @@ let isnk1_a = i(vsnk1)
 let isnk2_a = i(vsnk2)
 set wr_singlescale
 set wr_vecnames
-set numdgt=6
+* twelve digits keep the short steps at a supply edge apart in time
+set numdgt=12
 wrdata startup.dat vdd_v isrc_a isnk1_a isnk2_a
 .endc
 .end

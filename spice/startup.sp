@@ -3,13 +3,24 @@
 * always-on chain, one pfet and two nfet diodes, 0.65 nA at tt
 * 0.05 nA at ss 0 C 1.6 V and 5.5 nA at ff 70 C 1.95 V; nfets at W 0.5 because
 * the 0.42 um ss bin has no operating point at zero bias
-XMcp on1 on1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* the pfet diode is two stacks of two 0.42/20 segments, four times the area of one, for matching
+XMcp1 on1 on1 cp1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMcp2 cp1 on1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMcp3 on1 on1 cp2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMcp4 cp2 on1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMcn1 on1 on1 on2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMcn2 on2 on2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* always-on pull toward injection, half the chain
-XMlo1 kick on1 lo1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMlo2 lo1 on1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* always-on pull toward injection, half the chain, two stacks of four segments
+* it sets most of the release threshold at ff 70 C, so it is drawn at eight segments for matching
+XMloa1 kick on1 loa1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMloa2 loa1 on1 loa2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMloa3 loa2 on1 loa3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMloa4 loa3 on1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMlob1 kick on1 lob1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMlob2 lob1 on1 lob2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMlob3 lob2 on1 lob3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMlob4 lob3 on1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * sense of the mref branch, copied once into an nfet diode
 XMr SENSE SENSE VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -18,6 +29,9 @@ XMsd sn sn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.
 
 * sense pull-down on kick, eight units
 * more gain holds kick down against the rising supply of a slow sag and leaves the loops to recover alone
+* release while injecting needs 40% of the settled sense current at tt, 39% at ss 0 C and 70% at
+* ff 70 C 1.95 V, where the always-on pull is largest; over 30 mismatch samples of this block that
+* threshold spreads by 6.9%, 7.7% and 5.0% sigma, so release holds by 13, 12 and 7 sigma
 XMk1 kick sn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMk2 kick sn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMk3 kick sn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -30,6 +44,12 @@ XMk8 kick sn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=
 * kick follows a returning supply, so every dip ends in injection
 * 0.8 pF outweighs the sense pull-down for a 1 ms return
 XCk kick VDD sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+
+* kick clamp, two long diodes
+* kick rests near 1.1 V while injecting, so the sense discharges the capacitor over about half the
+* supply and release follows the threshold sooner; they pass about 1 pA at the inverter threshold
+XMkc1 kick kick kc VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMkc2 kc kc VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * kickb low and kickd high while injecting
 * weak pfet and strong nfet put the threshold near the nfet threshold voltage, so that
@@ -171,7 +191,15 @@ Cw_gx gx VSS 2f
 Cw_inj inj VSS 5f
 
 * stack joints, abutted segments
-Cw_lo1 lo1 VSS 1f
+Cw_loa1 loa1 VSS 1f
+Cw_loa2 loa2 VSS 1f
+Cw_loa3 loa3 VSS 1f
+Cw_lob1 lob1 VSS 1f
+Cw_lob2 lob2 VSS 1f
+Cw_lob3 lob3 VSS 1f
+Cw_cp1 cp1 VSS 1f
+Cw_cp2 cp2 VSS 1f
+Cw_kc kc VSS 1f
 Cw_hi1 hi1 VSS 1f
 Cw_hi2 hi2 VSS 1f
 Cw_irep irep VSS 1f
