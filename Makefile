@@ -79,8 +79,11 @@ model-sweeps: model layout $(VENV)/bin/python
 DATASHEET_CONFIG := signoff/outside_ci/datasheet.toml
 DATASHEET_OUT := build/datasheet
 DATASHEET_BENCHES := startup step noise compliance
-# testbenches run again at one parameter value, as BENCH:NAME=VALUE, into BENCH_NAME_VALUE
-DATASHEET_AT := startup:ramp=1m
+# testbenches run again with parameters set, as BENCH:NAME=VALUE with :NAME=VALUE for each
+# further one, into BENCH_NAME_VALUE_NAME_VALUE
+# signoff adds these to every row's own conditions, so rows that sweep another parameter also run
+# their own points, which the plots do not read
+DATASHEET_AT := startup:ramp=1m startup:dip_level=0:dip_hold=1m
 datasheet: layout
 	rm -rf $(DATASHEET_OUT)
 	mkdir -p $(DATASHEET_OUT)
@@ -88,7 +91,8 @@ datasheet: layout
 	  for bench in $(DATASHEET_BENCHES) $(DATASHEET_AT); do \
 	    for corner in $(MODEL_CORNERS); do echo $$bench $$corner; done; done; } | \
 	  xargs -P 2 -n 2 sh -c 'bench=$${0%%:*}; name=$$bench; out=; \
-	    case $$0 in *:*) out="--at $${0#*:}"; name=$${bench}_$$(echo $${0#*:} | tr = _);; esac; \
+	    case $$0 in *:*) out="--at $$(echo $${0#*:} | sed "s/:/ --at /g")"; \
+	      name=$${bench}_$$(echo $${0#*:} | tr =: __);; esac; \
 	    if [ $$0 = model ]; then out="--schematic --out $(DATASHEET_OUT)/model_sch/$$1"; \
 	    else out="$$out --out $(DATASHEET_OUT)/$$name/$$1"; fi; \
 	    signoff sim $(DATASHEET_CONFIG) $$bench --corner $$1 --samples 0 -j 1 $$out \

@@ -90,6 +90,7 @@ def test_missing_file_fails(tmp_path, read):
     (lambda p: ds.read_model_grid(p), "datasheet_circuit_good.dat", "no column temp_c"),
     (lambda p: ds.read_wave(p, 1e-3), "datasheet_wave_short.dat",
      "8 points ending at 0.7 ms, the transient runs to 1 ms"),
+    (lambda p: ds.read_wave(p, 1e-3), "datasheet_wave_falling.dat", "datasheet_wave_falling.dat: time does not rise"),
     (lambda p: ds.read_printed(p, ["t90_ms"]), "datasheet_run_garbled.log", "t90_ms printed 2 times"),
 ])
 def test_garbled_file_fails(read, name, message):
@@ -130,3 +131,31 @@ def test_waveform_folders_follow_the_run_names():
     assert ds.point_name("tt", {"ramp": "1m", "dip_level": "0.6"}) == "tt_dip_level_0.6_ramp_1m"
     assert "--at ramp=1m --out build/datasheet/startup_ramp_1m/CORNER: spec/startup/CORNER_ramp_1m/startup.dat" \
         in ds.wave_run("startup_ramp_1m")
+
+
+def test_dip_run_is_found_by_its_folder_name():
+    run = ds.load_wave(CASES / "datasheet_waves", "startup_dip_level_0_dip_hold_1m", "tt")
+    assert run["figures"] == {"t90_ms": pytest.approx(0.988), "release_ms": pytest.approx(0.591)}
+    assert min(run["table"]["vdd_v"][3:]) == 0
+    assert ds.wave_folder("base", "startup_dip_level_0_dip_hold_1m", "ff_hot") == Path(
+        "base/startup_dip_level_0_dip_hold_1m/ff_hot/spec/startup/ff_hot_dip_hold_1m_dip_level_0.0")
+    assert "-j 1 --at dip_level=0 --at dip_hold=1m --out build/datasheet/startup_dip_level_0_dip_hold_1m/CORNER: " \
+        "spec/startup/CORNER_dip_hold_1m_dip_level_0.0/startup.dat" in ds.wave_run("startup_dip_level_0_dip_hold_1m")
+
+
+def test_a_missing_dip_run_fails():
+    with pytest.raises(ds.DatasheetError, match="startup_dip_level_0_dip_hold_1m/ss_cold/spec/startup/"
+                                                "ss_cold_dip_hold_1m_dip_level_0.0: missing; make datasheet makes it"):
+        ds.load_wave(CASES / "datasheet_waves", "startup_dip_level_0_dip_hold_1m", "ss_cold")
+
+
+def test_every_parameter_run_of_make_datasheet_is_drawn():
+    lines = [line for line in (ROOT / "Makefile").read_text().splitlines() if line.startswith("DATASHEET_AT :=")]
+    assert len(lines) == 1
+    entries = lines[0].split(":=", 1)[1].split()
+    assert entries
+    for entry in entries:
+        bench, *pairs = entry.split(":")
+        name = "_".join([bench] + [pair.replace("=", "_") for pair in pairs])
+        assert ds.WAVES[name]["bench"] == bench
+        assert ds.WAVES[name]["at"] == dict(pair.split("=", 1) for pair in pairs)

@@ -9,6 +9,7 @@ script with the reason before any PNG is written.
 import argparse
 import json
 import math
+import re
 import subprocess
 import sys
 import textwrap
@@ -29,16 +30,20 @@ TEMPS = (0.0, 70.0)
 SUPPLIES = (1.6, 1.95)
 SUPPLY_TEMPS = [0.0, 27.0, 70.0]
 
-# waveform runs, by the folder of make datasheet: the testbench, its parameters (--at), the
-# end of the transient and the figures it prints
+# waveform runs, by the folder of make datasheet: the testbench, its parameters (--at, in the
+# order make datasheet passes them), the end of the transient and the figures it prints
 WAVES = {
     "startup": {"bench": "startup", "at": {}, "stop": 6.01e-3, "figures": ["t90_ms", "release_ms"]},
     "startup_ramp_1m": {"bench": "startup", "at": {"ramp": "1m"}, "stop": 7e-3,
                         "figures": ["t90_ms", "release_ms"]},
+    "startup_dip_level_0_dip_hold_1m": {"bench": "startup", "at": {"dip_level": "0", "dip_hold": "1m"},
+                                        "stop": 10.01e-3, "figures": ["t90_ms", "release_ms"]},
     "step": {"bench": "step", "at": {}, "stop": 12e-3,
              "figures": ["up_pct", "settle_up_ms", "down_pct", "settle_down_ms"]},
 }
 STEP_UP, STEP_DOWN = 4e-3, 8e-3
+# the dip run's supply: 10 us ramp, 3 ms settled, then 1 us down, 1 ms at 0 V and 1 us back
+DIP_START_MS, DIP_BACK_MS = 3.01, 4.012
 
 # the commands that make the runs, for the footers; CORNER stands for each corner
 EXTRACTED_RUN = ("signoff sim signoff/kaobi.toml model --corner CORNER --samples 0 -j 1 "
@@ -288,9 +293,15 @@ def model_folder(base, corner):
     return Path(base) / corner / "spec" / "model" / corner
 
 
+# a parameter value as signoff writes it into a folder name, where a plain number is a float (0 is 0.0)
+SIGNOFF_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
 def point_name(corner, at):
     """A run's folder under spec/BENCH, as signoff names it: the corner, then each parameter by name."""
-    return "_".join([corner] + [f"{name}_{at[name]}" for name in sorted(at)])
+    values = {name: str(float(value)) if re.fullmatch(SIGNOFF_NUMBER, value) else value
+              for name, value in at.items()}
+    return re.sub(r"[^\w.+-]", "_", "_".join([corner] + [f"{name}_{values[name]}" for name in sorted(values)]))
 
 
 def wave_folder(base, run, corner):
@@ -301,7 +312,7 @@ def wave_folder(base, run, corner):
 def wave_run(run):
     """The command of a waveform run and the files read from it, for a footer."""
     wave = WAVES[run]
-    at = "".join(f" --at {name}={wave['at'][name]}" for name in sorted(wave["at"]))
+    at = "".join(f" --at {name}={value}" for name, value in wave["at"].items())
     folder = f"spec/{wave['bench']}/{point_name('CORNER', wave['at'])}/" if wave["at"] else ""
     return (f"signoff sim {CONFIG} {wave['bench']} --corner CORNER --samples 0 -j 1{at} "
             f"--out build/datasheet/{run}/CORNER: {folder}{wave['bench']}.dat, run.log")
@@ -310,6 +321,15 @@ def wave_run(run):
 def need(folder, hint):
     if not Path(folder).is_dir():
         raise DatasheetError(f"{folder}: missing; {hint}")
+
+
+def load_wave(base, run, corner):
+    """Waveform table and printed figures of one waveform run at one corner."""
+    wave = WAVES[run]
+    folder = wave_folder(base, run, corner)
+    need(folder, "make datasheet makes it")
+    return {"table": read_wave(folder / f"{wave['bench']}.dat", wave["stop"]),
+            "figures": read_printed(folder / "run.log", wave["figures"])}
 
 
 def load(args):
@@ -351,14 +371,8 @@ def load(args):
                                extracted / "circuit.dat", SUPPLIES),
             "model": sweep(select(grid, extracted / "model_grid.dat", temp_c=temp), "vdd_v",
                            extracted / "model_grid.dat", SUPPLIES)}
-    for run, wave in WAVES.items():
-        data["waves"][run] = {}
-        for corner in CORNERS:
-            folder = wave_folder(args.waves, run, corner)
-            need(folder, "make datasheet makes it")
-            data["waves"][run][corner] = {
-                "table": read_wave(folder / f"{wave['bench']}.dat", wave["stop"]),
-                "figures": read_printed(folder / "run.log", wave["figures"])}
+    for run in WAVES:
+        data["waves"][run] = {corner: load_wave(args.waves, run, corner) for corner in CORNERS}
     need(args.mc_run, "make mc300 makes it")
     data["mc"] = read_mc(args.mc_run, args.mc_stamp)
     need(args.layout_work, "the layout step, $PYTHON_EXE tools/datasheet_plots.py layout, makes it")
@@ -474,19 +488,34 @@ def draw_mc300_hist(plt, data, path):
     finish(fig, path, bottom)
 
 
-def draw_waves(plt, data, name, path, title, marker):
+def draw_waves(plt, data, name, path, title, marker, window=None, supply=False):
+    """One panel a corner. window (ms) limits the time shown, supply adds VDD on a right-hand axis."""
     fig = figure(plt)
     axes = fig.subplots(3, 1, sharex=True)
     for ax, corner in zip(axes, CORNERS):
         run = data["waves"][name][corner]
         table = run["table"]
-        time_ms = [t * 1e3 for t in table["time"]]
+        keep = [i for i, t in enumerate(table["time"])
+                if window is None or window[0] <= t * 1e3 <= window[1]]
+        if len(keep) < 10:
+            raise DatasheetError(f"{name} at {corner}: {len(keep)} points in the window {window} ms")
+        time_ms = [table["time"][i] * 1e3 for i in keep]
+        curves = {output: [table[f"{output}_a"][i] * 1e9 for i in keep] for output in OUTPUTS}
         for output, colour in zip(OUTPUTS, ("tab:blue", "tab:orange", "tab:green")):
-            ax.plot(time_ms, na(table[f"{output}_a"]), color=colour, lw=0.9, label=LABELS[output])
+            ax.plot(time_ms, curves[output], color=colour, lw=0.9, label=LABELS[output])
+        process, vdd, temp = data["corners"][corner]
+        if supply:
+            right = ax.twinx()
+            right.plot(time_ms, [table["vdd_v"][i] for i in keep], color="0.4", lw=0.6)
+            # full supply at a third of the height, clear of the 10% band and the labels
+            right.set_ylim(0, 3 * vdd)
+            right.set_yticks([0, vdd], ["0", f"{vdd:g}"])
+            right.set_ylabel("VDD (V)", fontsize=7)
+            right.tick_params(labelsize=7)
         final = table["isrc_a"][-1] * 1e9
         ax.axhspan(0.9 * final, 1.1 * final, color="0.85", lw=0)
-        peak = max(max(table[f"{output}_a"]) for output in OUTPUTS) * 1e9
-        at = time_ms[max(range(len(time_ms)), key=lambda i: max(table[f"{o}_a"][i] for o in OUTPUTS))]
+        peak = max(max(curves[output]) for output in OUTPUTS)
+        at = time_ms[max(range(len(time_ms)), key=lambda i: max(curves[output][i] for output in OUTPUTS))]
         ax.text(0.99, 0.9, f"peak {peak:.0f} nA at {at:.2f} ms, off scale" if peak > 2 * final
                 else f"peak {peak:.1f} nA", transform=ax.transAxes, ha="right", va="top", fontsize=6.5)
         t90 = run["figures"]["t90_ms"] + marker
@@ -495,7 +524,6 @@ def draw_waves(plt, data, name, path, title, marker):
                 fontsize=6.5, va="center")
         if marker:
             ax.axvline(marker, color="0.5", lw=0.8, ls=":")
-        process, vdd, temp = data["corners"][corner]
         ax.set_ylabel(f"{corner}\n(nA)", fontsize=7)
         ax.text(0.99, 0.1, f"{process}, {vdd:g} V, {temp:g} C", transform=ax.transAxes, ha="right", fontsize=6.5)
         ax.tick_params(labelsize=7)
@@ -503,7 +531,7 @@ def draw_waves(plt, data, name, path, title, marker):
         ax.grid(alpha=0.3)
     axes[0].legend(fontsize=6, ncol=3, loc="upper right", bbox_to_anchor=(1, 0.8))
     axes[-1].set_xlabel("Time (ms)", fontsize=8)
-    axes[-1].set_xlim(0, time_ms[-1])
+    axes[-1].set_xlim(*(window or (0, time_ms[-1])))
     axes[0].set_title(title, fontsize=8)
     bottom = footer(fig, data["commit"], [wave_run(name)])
     finish(fig, path, bottom)
@@ -589,6 +617,11 @@ def plots(args):
         ("startup_1ms.png", lambda p, d, f: draw_waves(
             p, d, "startup_ramp_1m", f, "Outputs after a 1 ms supply ramp (grey: 10% about ISRC's final value; dotted: "
             "end of the ramp;\ndashed: t90, counted from the end of the ramp)", 1.0)),
+        ("startup_dip.png", lambda p, d, f: draw_waves(
+            p, d, "startup_dip_level_0_dip_hold_1m", f, "Outputs around a 1 ms dip of the supply to 0 V (thin grey: "
+            "VDD, right axis; grey band: 10% about\nISRC's final value; dotted: return of the supply; dashed: t90, "
+            "counted from the return)",
+            DIP_BACK_MS, window=(DIP_START_MS - 0.5, DIP_BACK_MS + 3), supply=True)),
         ("supply_step.png", draw_supply_step),
         ("core_layout.png", draw_core_layout),
     ]
