@@ -149,24 +149,5 @@ crossings: layout
 	$(PYTHON) tools/crossings.py summary $(CROSSINGS_CONFIG) $(CROSSINGS_OUT)/stamp.json $(CROSSINGS_OUT) \
 	  $(CROSSINGS_PAGE) --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS)
 
-# start-up testbench at three corners on a copy of the project whose devices gated by PB or by the
-# Oguey triode gate have three times their gate area at the same W/L, outside CI; spice/ itself and
-# doc/ stay as they are; signoff sim exits 1 on a missed row, so its status is kept for the summary,
-# which fails on a missing figure, another exit status or a run on the unpatched netlists
-AREA3X := build/area3x
-AREA3X_CORNERS := tt ss_cold ff_hot
-AREA3X_SIM := signoff sim signoff/kaobi.toml startup --samples 0 -j 1
-.PHONY: startup-3x
-startup-3x: layout
-	rm -rf $(AREA3X) $(AREA3X).patch
-	$(PYTHON) tools/area3x.py copy $(AREA3X)
-	$(PYTHON) tools/area3x.py patch --root $(AREA3X) --out $(AREA3X).patch
-	patch -d $(AREA3X) -p1 --batch --forward < $(AREA3X).patch
-	for corner in $(AREA3X_CORNERS); do echo $$corner; done | \
-	  xargs -P 3 -n 1 sh -c 'cd $(AREA3X) || exit 1; \
-	    $(AREA3X_SIM) --corner $$0 --out runs/$$0 > runs.$$0.log 2>&1; echo $$? > runs.$$0.status'
-	$(PYTHON) tools/area3x.py summary $(AREA3X) --patch $(AREA3X).patch --corners $(AREA3X_CORNERS) \
-	  --command "$(AREA3X_SIM) --corner CORNER --out runs/CORNER"
-
 clean:
 	rm -rf build

@@ -51,11 +51,16 @@ nfet (37 nA at tt) sets three things: the release threshold, a clamp that
 pulls PB and PC hard only down to a replica of the 20/40 bias unit, and a
 follower that precharges the Oguey's triode gate (TG on the top level) to
 just below its final voltage. It also pulls PCAS and the CTAT pair's tail
-with one unit each. Once the sense passes the threshold, the reference and
-every pull switch off and the injector passes 2 to 5 pA. The loops then
-finish at their own current, and no output rises past 2.1 times its final
-value during start-up. With the chain's copy and the sense copy, the
-start-up draws 1.8 nA at tt when released.
+with one unit each. Two long nfet diodes hold the decision node near 1.1 V
+while injecting, so that the sense discharges its capacitor over about half
+the supply and release follows the threshold within about 0.1 ms. Release
+needs 40% of the settled sense current at tt and 70% at ff, 70 C, 1.95 V,
+where the always-on pull is largest; over mismatch that threshold holds by 7
+sigma or more at every corner. Once the sense passes the threshold, the
+reference and every pull switch off and the injector passes 2 to 5 pA. The
+loops then finish at their own current, and no output rises past 2.1 times
+its final value during start-up. With the chain's copy and the sense copy,
+the start-up draws 1.8 nA at tt when released.
 ctat_pair takes the follower's feedback on VFB, so that the drawn pair holds
 no source and the loop break sits in ctat_gen.
 
@@ -191,9 +196,7 @@ CROSSING_BENCHES, CROSSINGS_PAGE and CROSSINGS_JOBS narrow it, as for the
 start-up record in doc/crossings_startup.rst), `make model-cards` (the model's
 parameter cards), `make model-sweeps` (the model's long sweeps) and
 `make datasheet` (the datasheet's plots and table, after `make signoff`,
-`make model-cards` and `make mc300`). `make startup-3x` runs the start-up
-testbench on a copy whose devices on PB and on the Oguey's triode gate have
-three times their gate area, and writes build/area3x/summary.txt.
+`make model-cards` and `make mc300`).
 
 ## Layout of the repository
 
