@@ -30,8 +30,9 @@ XMsd sn sn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.
 * sense pull-down on kick, eight units
 * more gain holds kick down against the rising supply of a slow sag and leaves the loops to recover alone
 * release while injecting needs 40% of the settled sense current at tt, 39% at ss 0 C and 70% at
-* ff 70 C 1.95 V, where the always-on pull is largest; over 30 mismatch samples of this block that
-* threshold spreads by 6.9%, 7.7% and 5.0% sigma, so release holds by 13, 12 and 7 sigma
+* ff 70 C 1.95 V, where the always-on pull is largest; over 30 mismatch samples of this block, with
+* the sense device's own 0.4 mV added, that threshold spreads by 6.9%, 7.7% and 5.0% sigma, so
+* release holds by 13, 12 and 7 sigma
 XMk1 kick sn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMk2 kick sn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMk3 kick sn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
