@@ -102,3 +102,22 @@ def test_every_row_at_several_values_is_in_the_configuration():
     limits = dt.read_limits()
     assert {row for _n, _c, row, _u, _p in dt.POINT_ROWS} <= set(limits)
     assert limits["startup_peak"] == ("3 max (own)", 3)
+
+
+def test_samples_of_a_sampled_row_in_either_order():
+    rows = {"startup_mismatch": [("ff_hot sample 2", 1.43), ("ff_hot sample 1", 1.30), ("ff_hot sample 3", 1.35)]}
+    assert dt.sample_values(rows, "startup_mismatch", "ff_hot", 3) == [1.30, 1.43, 1.35]
+    rows = {"startup_mismatch": [("ff_hot sample 3", 1.35), ("ff_hot sample 1", 1.43), ("ff_hot sample 2", 1.30)]}
+    assert max(dt.sample_values(rows, "startup_mismatch", "ff_hot", 3)) == 1.43
+
+
+@pytest.mark.parametrize("where, message", [
+    (["ff_hot sample 1", "ff_hot sample 2"], "2 samples at ff_hot, not 3"),
+    (["ff_hot sample 1", "ff_hot sample 1", "ff_hot sample 2"], "sample 1 twice"),
+    (["ff_hot sample 1", "tt sample 2", "ff_hot sample 3"], "a sample at tt, not ff_hot"),
+    (["ff_hot sample 1", "ff_hot 2", "ff_hot sample 3"], "not a sample"),
+])
+def test_missing_or_garbled_samples_fail(where, message):
+    rows = {"startup_mismatch": [(w, 1.0) for w in where]}
+    with pytest.raises(SummaryError, match=message):
+        dt.sample_values(rows, "startup_mismatch", "ff_hot", 3)

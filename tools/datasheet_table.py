@@ -148,6 +148,23 @@ def point_values(rows, name, point):
     return values
 
 
+def sample_values(rows, name, corner, count):
+    """A sampled row's figure of every sample at its one corner, in sample order."""
+    found = {}
+    for where, value in rows.get(name, []):
+        words = where.split()
+        if len(words) != 3 or words[1] != "sample" or not words[2].isdigit():
+            raise SummaryError(f"row {name}: not a sample: {where!r}")
+        if words[0] != corner:
+            raise SummaryError(f"row {name}: a sample at {words[0]}, not {corner}")
+        if int(words[2]) in found:
+            raise SummaryError(f"row {name}: sample {words[2]} twice")
+        found[int(words[2])] = value
+    if sorted(found) != list(range(1, count + 1)):
+        raise SummaryError(f"row {name}: {len(found)} samples at {corner}, not {count}")
+    return [found[number] for number in sorted(found)]
+
+
 def unlisted_points(rows, listed):
     """Values of the listed rows that no line of the table shows."""
     shown = {}
@@ -268,6 +285,9 @@ def build(run, datasheet, mc300, stamp):
         max(p[1] for p in power.values()), "nW", "", "E")
     for name, condition, row, unit in DYNAMIC_ROWS:
         add(name, condition, *spread(corner_values(rows, row)), unit, limits[row][0], "E")
+    starts = sample_values(rows, "startup_mismatch", "ff_hot", 30)
+    add("Start-up time to 10%, mismatch", "10 us ramp, ff_hot, worst of 30 samples", None, None, max(starts), "ms",
+        limits["startup_mismatch"][0], "E")
     unlisted = unlisted_points(rows, [(row, point) for _n, _c, row, _u, point in POINT_ROWS])
     if unlisted:
         raise SummaryError(f"the table lists no line for {', '.join(unlisted)}")
