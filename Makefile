@@ -147,7 +147,7 @@ crossings: layout
 	      > $(CROSSINGS_OUT)/$$0.$$1.log 2>&1; \
 	    echo "$$? $$start $$(date +%s)" > $(CROSSINGS_OUT)/$$0.$$1.status'
 	$(PYTHON) tools/crossings.py summary $(CROSSINGS_CONFIG) $(CROSSINGS_OUT)/stamp.json $(CROSSINGS_OUT) \
-	  $(CROSSINGS_PAGE) --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS)
+	  $(CROSSINGS_PAGE) --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS) --jobs $(CROSSINGS_JOBS)
 
 clean:
 	rm -rf build
