@@ -256,8 +256,11 @@ numbers C1 to C8.
        is precharged, and the reference for both follows two threshold
        voltages rather than the supply. A copy in which every device on PB
        and on the triode gate has three times its gate area at the same W/L
-       starts within 2 ms at every corner.
-     - startup, startup_peak, dip_recovery; the run of make startup-3x
+       read 1.76 ms at tt, 1.56 ms at ss_cold and 2.04 ms at ff_hot after a
+       10 us ramp, and 2.04 ms after a 1 us ramp at ff_hot (make startup-3x
+       at 862a177). With the kick clamp of S2 below it reads at most
+       1.62 ms at any ramp or brown-out point.
+     - startup, startup_peak, dip_recovery; the runs of make startup-3x
        recorded in the design failures
    * - E2
      - With a power-down pin low, step 1's rule would inject against the
@@ -279,3 +282,73 @@ numbers C1 to C8.
      - Step 3 of the plan after the specification. The start-up's probes
        Vinj and Vpush become pin pairs there.
      - stability and start-up rows on the extracted leaves; step 3
+
+Review of the start-up with no dead state
+-----------------------------------------
+
+The start-up with no dead state was read again and run through supply
+histories that no testbench covered, with 30 mismatch samples at ss_cold and
+ff_hot. The reference recovered in every case. Its findings carry the numbers
+S1 to S5 of that review, apart from the S1 of the plan review above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A copy whose start-up never injects sits at 1.6 pA and reads t90 = 0
+       at every ramp and brown-out point, because t90 was taken against each
+       run's own final value.
+     - the rows cannot see the failure they exist for
+     - A final value more than 12.5% off 10 nA holds t90 at the end of the
+       run, at every ramp and brown-out point. A planted fault puts one
+       sense pull-down unit's gate on VDD, so the start-up never injects and
+       the reference stays at a few pA with the injector released.
+     - startup_ramp, dip_recovery, sag_recovery, slow_sag_recovery,
+       dip_train_recovery; the planted fault, caught by dip_train_recovery
+   * - S2
+     - The three-times copy read 2.04 ms at ff_hot, and the circuit took 1.38
+       to 1.51 ms, with the outputs near zero for 0.3 to 0.5 ms and an
+       overshoot ending at t90.
+     - no speed margin for the resize
+     - The dead time is the pair tail slewing the CTAT load gate, and release
+       waited for the sense to discharge the kick capacitor from VDD. Two
+       long diodes clamp kick near 1.1 V, so release follows the threshold
+       within about 0.1 ms. The three-times copy reads at most 1.62 ms,
+       the circuit at most 1.41 ms.
+     - startup, startup_ramp and the brown-out rows; the runs of make
+       startup-3x in the design failures
+   * - S3
+     - Release at ff, 70 C, 1.95 V needs a large share of the settled sense
+       current against the always-on pull, with no row over mismatch.
+     - a part in a few thousand may never release
+     - Measured with the sense current swept slowly, release needs 69% of the
+       settled sense current at ff_hot, 40% at tt and 38% at ss_cold, with a
+       spread of 5.7% sigma at ff_hot over 30 samples, 6.6 sigma in all.
+       The always-on pull and the chain's pfet diode are drawn at four times
+       the area, which gives 70% at 5.0% sigma, 7 sigma at ff_hot and 12 to
+       13 sigma at the other corners. Gating the pull while injecting gave
+       more margin but slowed the recovery after a slow sag, and was
+       dropped.
+     - startup_mismatch (30 samples at ff_hot)
+   * - S4
+     - At the crossings the start-up misses its rows at sf, 70 C, 1.6 V and
+       at fs, 0 C.
+     - misses start-up and peak at four crossings
+     - Two references built from both flavours were tried and recorded in the
+       design failures. Each mended sf, 70 C, 1.6 V but left fs, 0 C, 1.95 V
+       over 3 and slowed the three-times copy past 2 ms at ss_cold.
+     - the crossing record; signoff/pending
+   * - S5
+     - The datasheet's start-up plots showed the start-up that was replaced,
+       and no brown-out.
+     - the datasheet shows a circuit that no longer exists
+     - make datasheet draws the start-up plots from the present circuit and
+       a dip to 0 V for 1 ms with its recovery at tt, ss_cold and ff_hot.
+       tools/area3x.py, which made the three-times copy, is removed.
+     - the datasheet plots; the design failures

@@ -179,6 +179,52 @@ Circuit
        point at zero supply, and the transient stopped at its first step.
      - That bin's ss model has a singular source node at zero bias.
      - The start-up's nfets in long stacks use W 0.5 um.
+   * - With three times the gate area on PB and on the triode gate, t90 was
+       1.76 ms at tt, 1.56 ms at ss_cold and 2.04 ms at ff_hot after a 10 us
+       ramp, and 2.04 ms after a 1 us ramp at ff_hot (``make startup-3x`` at
+       862a177). The circuit itself took 1.38 to 1.51 ms.
+     - The outputs stay near zero for 0.3 to 0.5 ms while the pair tail, about
+       10 nA, slews the gate of the CTAT load mirror (mir) from VDD, so VCTAT
+       and the Mref branch come up late. Once the sense passed its threshold,
+       it still had to discharge the 0.8 pF kick capacitor from VDD to the
+       inverter threshold, about 0.25 ms, while the clamps held the outputs at
+       1.5 to 1.8 times their final value and the triode gate rose past its
+       final voltage. The overshoot at release and its tail are the triode
+       gate settling back.
+     - Two long nfet diodes clamp kick near 1.1 V, so release follows the
+       threshold within about 0.1 ms. The three-times copy reads 1.33 ms at
+       tt, 1.49 ms at ss_cold and 1.30 ms at ff_hot after a 10 us ramp, and at
+       most 1.62 ms at any ramp or brown-out point (``make startup-3x`` at
+       5b8a906). The slew of mir is left as it is, since a pull on it needs a
+       port on the drawn pair.
+   * - Gating the always-on pull off while injecting, so that release compared
+       the sense with the hysteresis unit alone, left the three-times copy at
+       3.47 ms after the slow sag at ff_hot and 2.05 ms after the sag to
+       0.8 V.
+     - After a slow return the loops run at about half their current. With
+       the pull gated the start-up releases at once, and the loops finish on
+       their own at the triode gate's slow mode.
+     - The pull stays on. Its copy and the chain's pfet diode are drawn at four
+       times the area, and the release threshold, taken over 30 mismatch
+       samples of the start-up with its sense current swept slowly, holds by
+       13, 12 and 7 sigma at tt, ss_cold and ff_hot.
+   * - A reference built from both flavours, for the crossings where the
+       start-up misses its rows, did not hold the three-times copy. With the
+       nfet reference at half its strength beside a pfet half of the same
+       form (nfet feed, two wide pfet diodes, a long pfet output mirrored into
+       pp), sf, 70 C, 1.6 V started in 1.60 ms in place of 2.36 ms and the
+       peak at fs, 0 C, 1.8 V fell from 3.17 to 2.85, but fs, 0 C, 1.95 V
+       still peaked at 3.42, both slow sags stayed at 2.30 to 2.34 ms, and the
+       three-times copy took 2.00 to 2.73 ms at ss_cold and 2.04 ms at
+       ff_hot. Weighted 4 to 3 toward the nfet half, sf, 70 C, 1.6 V took 1.97
+       to 2.34 ms, fs, 0 C, 1.95 V peaked at 3.23 and the copy took 1.74 to
+       2.64 ms at ss_cold.
+     - The pfet half is weakest cold and strongest hot (10 nA against 20 nA
+       for the nfet half at ss_cold, 22 nA against 13 nA at ff_hot), so it
+       cancels the skew between sf and fs but adds where the loops are fast
+       and takes away where they are slow.
+     - Not fixed. The nfet reference stays, and the crossings stay on the
+       pending list.
 
 Testbenches
 -----------
@@ -230,6 +276,13 @@ Testbenches
      - The supply carries an AC value of 1, and the testbench prints the
        operating currents beside the noise so that a run at zero current
        shows.
+   * - A copy whose start-up never injects sat at 1.6 pA, and the start-up
+       testbench printed t90 = 0 ms after every ramp and brown-out.
+     - t90 was taken against each run's own final value, and a dead output is
+       settled too.
+     - A final value more than 12.5% off 10 nA holds t90 at the end of the
+       run. The planted fault with one sense pull-down unit on VDD reads 6 ms
+       on dip_train_recovery.
 
 Model
 -----
