@@ -72,13 +72,14 @@ from the Mref branch into the start-up's sense mirror.
 ## Results
 
 Every figure below comes from one `signoff run signoff/kaobi.toml` (SIGNOFF
-PASS) on the testbenches, netlists and configuration of commit 748650f, with
+PASS) on the testbenches, netlists and configuration of commit 0dd6bcf, with
 ref_mos, ctat_pair and mirror_bank simulated from their extracted layouts (Magic, capacitance only) and the other blocks from their
 schematics (junction areas and estimated wire loads). The typical corner is tt,
 1.8 V, 27 C. The worst case is taken over tt, ss_cold (ss, 1.6 V, 0 C) and
 ff_hot (ff, 1.95 V, 70 C). Rows marked as the project's own are not in the
 specification. Start-up and brown-out times are counted from the supply's last
-return to its full value, and include the injector's release below 100 pA.
+return to its full value, include the injector's release below 100 pA, and run
+to the end of the run when the final value is more than 12.5% off 10 nA.
 
 | Figure | Limit | tt | Worst | Where |
 |---|---|---|---|---|
@@ -90,15 +91,16 @@ return to its full value, and include the injector's release below 100 pA.
 | Source sigma/mu, 30 samples | 3% | 2.96% | | |
 | Source sigma/mu, 30 samples (stretch) | 1.5% | 2.96% | | unmet, stretch |
 | Sink-to-sink sigma, 30 samples | 1% | 0.45% | | |
-| Line sensitivity, 1.6 to 1.95 V | 1 %/V | 0.44 %/V | 0.47 %/V | ss_cold |
-| Start-up t90 after a 10 us ramp | 2 ms | 1.50 ms | 1.51 ms | ff_hot |
-| Injector release after a 10 us ramp (own) | 2 ms | 0.92 ms | 1.05 ms | ss_cold |
-| Start-up after a 1 us, 1 ms, 10 ms and 50 ms ramp (own) | 2 ms | 1.50 ms | 1.51 ms | ff_hot, 1 us |
-| Highest output during start-up against its final value, 10 us and 1 ms ramps (own) | 3 | 2.03 | 2.10 | ss_cold, 10 us |
-| Recovery after dips to 0 V of 20 us and 1 ms (own) | 2 ms | 1.26 ms | 1.37 ms | ff_hot, 1 ms |
-| Recovery after sags to 0.6 V and 0.8 V for 1 ms (own) | 2 ms | 0.89 ms | 1.20 ms | ff_hot, 0.6 V |
-| Recovery after a sag to 0.6 V in 1 ms and back in 1 ms (own) | 2 ms | 0.59 ms | 0.85 ms | ff_hot |
-| Recovery after ten dips to 0 V of 5 us, 50 us apart (own) | 2 ms | 0.87 ms | 1.28 ms | ff_hot |
+| Line sensitivity, 1.6 to 1.95 V | 1 %/V | 0.43 %/V | 0.47 %/V | ss_cold |
+| Start-up t90 after a 10 us ramp | 2 ms | 1.41 ms | 1.41 ms | tt |
+| Injector release after a 10 us ramp (own) | 2 ms | 0.83 ms | 1.00 ms | ss_cold |
+| Start-up after a 1 us, 1 ms, 10 ms and 50 ms ramp (own) | 2 ms | 1.41 ms | 1.41 ms | tt, 1 us |
+| Highest output during start-up against its final value, 10 us and 1 ms ramps (own) | 3 | 2.03 | 2.09 | ss_cold, 10 us |
+| Recovery after dips to 0 V of 20 us and 1 ms (own) | 2 ms | 0.96 ms | 1.22 ms | ff_hot, 1 ms |
+| Recovery after sags to 0.6 V and 0.8 V for 1 ms (own) | 2 ms | 0.77 ms | 0.95 ms | ff_hot, 0.6 V |
+| Recovery after a sag to 0.6 V in 1 ms and back in 1 ms (own) | 2 ms | 0.55 ms | 0.70 ms | ff_hot |
+| Recovery after ten dips to 0 V of 5 us, 50 us apart (own) | 2 ms | 0.78 ms | 1.09 ms | ff_hot |
+| Start-up after a 10 us ramp over 30 mismatch samples at ff_hot, worst sample (own) | 2 ms | | 1.43 ms | ff_hot, sample 14 |
 | Excursion after a 0.35 V step up in 1 us (own) | 10% | 6.99% | 7.37% | ss_cold |
 | Excursion after a 0.35 V step down in 1 us (own) | 10% | 7.27% | 7.71% | ss_cold |
 | Back within 1% after the step up (own) | 1 ms | 0.30 ms | 0.31 ms | ss_cold |
