@@ -1,7 +1,7 @@
 .subckt startup VDD VSS PB PC PCAS TG TAIL SENSE
 
-* always-on chain, one pfet and two nfet diodes, 0.65 nA at tt
-* 0.05 nA at ss 0 C 1.6 V and 5.5 nA at ff 70 C 1.95 V; nfets at W 0.5 because
+* always-on chain, one pfet and two nfet diodes, 0.69 nA at tt
+* 0.06 nA at ss 0 C 1.6 V and 5.7 nA at ff 70 C 1.95 V; nfets at W 0.5 because
 * the 0.42 um ss bin has no operating point at zero bias
 * the pfet diode is two stacks of two 0.42/20 segments, four times the area of one, for matching
 XMcp1 on1 on1 cp1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -44,7 +44,7 @@ startup (Vinj, Vpush) are probe points for the testbenches and carry no signal.
 The start-up injects while the current sensed on the Mref branch is low, from
 any supply history. Its decision node is coupled to VDD by 0.8 pF, so every
 return of the supply begins with injection, and an always-on chain of three
-diodes (0.65 nA at tt, 0.05 nA at ss, 0 C, 1.6 V and 5.5 nA at ff, 70 C,
+diodes (0.69 nA at tt, 0.06 nA at ss, 0 C, 1.6 V and 5.7 nA at ff, 70 C,
 1.95 V) pulls the node the same way, through a copy at half its current.
 While injecting, a reference of about two threshold voltages across a long
 nfet (37 nA at tt) sets three things: the release threshold, a clamp that
