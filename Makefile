@@ -6,7 +6,7 @@ CONFIG := signoff/kaobi.toml
 VENV := build/venv
 BENCHES := iout tempco line startup step power stability
 
-.PHONY: all typical tables budget sim test layout plots-layout signoff ci clean mismatch-breakdown mc300 crossings \
+.PHONY: all typical tables budget sim test layout plots-layout signoff ci clean mismatch-breakdown mc300 mc-corners crossings \
 	model model-cards model-sweeps datasheet
 
 all: typical
@@ -129,6 +129,17 @@ mc300: layout
 	$(PYTHON) tools/mc_summary.py stamp --target "mc300 MC_SAMPLES=$(MC_SAMPLES)" build/mc300.json -- $(MC300_RUN)
 	$(MC300_RUN) || echo "signoff sim exit $$?"
 	$(PYTHON) tools/mc_summary.py summary build/mc300.json $(MC300_OUT) doc/mc300.rst
+
+# mismatch runs at the cold and hot corners, outside CI, where the row is not locked
+MC_CORNER_SAMPLES ?= 100
+mc-corners: layout
+	for corner in ss_cold ff_hot; do \
+	  $(PYTHON) tools/mc_summary.py stamp --target "mc-corners MC_CORNER_SAMPLES=$(MC_CORNER_SAMPLES)" build/mc_$$corner.json -- \
+	    signoff sim $(CONFIG) iout --corner $$corner --samples $(MC_CORNER_SAMPLES) -j 2 --out build/mc_$$corner; \
+	  signoff sim $(CONFIG) iout --corner $$corner --samples $(MC_CORNER_SAMPLES) -j 2 --out build/mc_$$corner \
+	    || echo "signoff sim exit $$? at $$corner"; \
+	  $(PYTHON) tools/mc_summary.py summary build/mc_$$corner.json build/mc_$$corner doc/mc_$$corner.rst --corner $$corner || exit 1; \
+	done
 
 # every testbench at every crossing corner, outside CI, CROSSINGS_JOBS single-core runs at a time
 CROSSINGS_CONFIG := signoff/outside_ci/crossings.toml

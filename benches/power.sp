@@ -22,10 +22,10 @@ XLsnk2 rx2 rx2 vrx vrx sky130_fd_pr__pfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 
 .control
 set num_threads=1
 save i(vdd) v(vdd)
-tran 1u 4m 0 5u
+tran 1u 6m 0 5u
 let supply_power = -i(vdd)*v(vdd)
-meas tran power avg supply_power from=3m to=4m
-meas tran supply_current avg i(vdd) from=3m to=4m
+meas tran power avg supply_power from=5m to=6m
+meas tran supply_current avg i(vdd) from=5m to=6m
 let power_nw = power*1e9
 let supply_na = abs(supply_current)*1e9
 print power_nw supply_na

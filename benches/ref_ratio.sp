@@ -6,10 +6,10 @@ ref_mos current ratio at a fixed gate offset and drain voltage
 Vdd vdd 0 {vdd}
 Xdut vx vctat v1 0 ref_mos
 
-* md carries a 10 nA test current, mref sees V1 plus the offset on its gate
+* md carries its 20 nA design current, mref sees V1 plus the offset on its gate
 * the offset scales with absolute temperature, as the pair's VGG does, so the exponential term of the ratio
 * stays nearly constant from 0 to 70 C
-Ibias vdd v1 10n
+Ibias vdd v1 20n
 Bctat vctat 0 v=v(v1)+{offset}*(temper+273.15)/300.15
 
 * drain held at the core's VX
@@ -22,7 +22,8 @@ op
 
 let v1_mv = v(v1)*1e3
 let iref_na = abs(i(vx))*1e9
-let iref_over_id = iref_na/10
-print v1_mv iref_na iref_over_id
+* against the 10 nA output that mref sets
+let iref_ratio = iref_na/10
+print v1_mv iref_na iref_ratio
 .endc
 .end

@@ -38,10 +38,10 @@ let min_snk2 = 1
 * each point starts from power-up
 foreach t 0 10 20 27 35 45 55 62 70
   set temp = $t
-  tran 1u 4m 0 5u
-  meas tran src avg i(vsrc) from=3.5m to=4m
-  meas tran snk1 avg i(vsnk1) from=3.5m to=4m
-  meas tran snk2 avg i(vsnk2) from=3.5m to=4m
+  tran 1u 6m 0 5u
+  meas tran src avg i(vsrc) from=5.5m to=6m
+  meas tran snk1 avg i(vsnk1) from=5.5m to=6m
+  meas tran snk2 avg i(vsnk2) from=5.5m to=6m
   if src > const.max_src
     let const.max_src = src
   end

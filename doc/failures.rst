@@ -225,6 +225,56 @@ Circuit
        and takes away where they are slow.
      - Not fixed. The nfet reference stays, and the crossings stay on the
        pending list.
+   * - Areas in proportion to abs(S) A, with every matched group at one unit
+       (the PB unit as three 30/20 segments, the core's pfets the same, M21
+       and M22 at 8/16, M1 and M2 as two 14/14 segments, the CTAT load at
+       16/16, the pair at W/L 30 and Md at twice the current), gave 2.01% by
+       sensitivity at tt but a start-up of 2.76 ms at tt.
+     - Every line the start-up charges grew at once. After release the bias
+       loop and the triode gate settle at a slow mode of about 0.8 ms, and the
+       larger CTAT load slews its gate later.
+     - The core's pfets and the CTAT load went back to their earlier size, the
+       start-up brakes the triode gate with a quarter unit more and pulls the
+       pair tail with two units (2.16% by sensitivity). That first resize is
+       the first of three attempts at the stretch mismatch row.
+   * - With the PB unit at three 30/20 segments and the sense device at
+       M22's larger unit, the slow sag to 0.6 V took 2.44 ms at ff_hot, and
+       at ss_cold the reference was still 35% low 3 ms after the supply
+       returned. A 27/18 unit took 2.07 ms at ff_hot, and a second gate-drive
+       unit with a second gate diode took 2.13 ms from a 10 us ramp there.
+     - After a slow return the loops run at 2 to 30% of their current, above
+       the start-up's injection threshold, and recover alone at the bias
+       loop's slow mode, which the PB line sets. A sense device on the larger
+       unit moves its current against the release threshold.
+     - The PB unit is three 24/16 segments, 1,152 um2, and the sense keeps its
+       4/8 segments. This is the second attempt. The third, Md at three units
+       with 24 fingers, took 2.13 ms from a 10 us ramp at ff_hot.
+   * - M1 and M2 as two 14/14 segments took the start-up at ss, 70 C, 1.6 V
+       from 2.84 to 3.70 ms and lifted the output at 70 C by 1.2%.
+     - NB holds 3.5 times the gate area and charges from Mp1 while the weak
+       injection reference at that corner holds PB high. The joints of the
+       stacks add junction leakage on the bias loop.
+     - M1 and M2 keep their 8/16 unit. The start-up at ss, 70 C, 1.6 V still
+       takes 2.84 ms against 2.06 ms before the resize, which is recorded with
+       the crossings on the pending list.
+   * - The box temperature coefficient at tt rose from 252 to 272 ppm/C
+       with the pair at W/L 30 and Md at 2.05 um, and no length of Md brings
+       it near 150 ppm/C. On the schematics at eight temperatures, Md at 1.9,
+       2.0, 2.05, 2.1 and 2.2 um gave 225, 327, 260, 235 and 293 ppm/C, and
+       the best linear tilt of each curve still leaves 214 to 231 ppm/C.
+     - The curve's curvature sets it (204 to 223 ppm/C from the parabola
+       alone), and the hot end rises like junction leakage. Without the
+       pair's drain junctions the output at 70 C falls by 1.7%. The drain
+       leakage of the two pair halves scales with their widths while their
+       currents are in the ratio the built-in offset needs, so the leakage
+       shifts the offset at any width for a given tail voltage.
+     - Md at 2.1 um, which reads 222 ppm/C at tt on the extracted leaves and
+       brings ss_cold from 412 to 354 ppm/C; the stretch row tc_typical
+       stays missed. A pair at L 3 in place of 4 (less drain area for the
+       same W/L) gave 235 against 301 ppm/C in an earlier cut, but costs 0.1
+       of variance in mismatch and 0.3 UT of tail headroom at ff_hot. The
+       earlier cut, the Md length and the shorter pair are the three
+       attempts.
 
 Testbenches
 -----------

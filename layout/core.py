@@ -546,7 +546,7 @@ def ctat_pair():
     ncas = netlist.same("M17c", "M18ca", "M18cb")
     load = netlist.same("M13_1", "M14a_1", "M14b_1")
     pcas = netlist.same("M13c", "M14ca", "M14cb")
-    pair_fingers = 4
+    pair_fingers = 12
     if pair["segments"] != 1 or pair["width"] % (5 * pair_fingers):
         raise ValueError(f"ctat_pair: the pair is drawn as {pair_fingers} parallel fingers on the 5 nm grid")
 

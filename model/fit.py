@@ -253,9 +253,10 @@ def bank_copy(output, vout, temp_c, p):
 def output_current(vdd, temp_c, p, iters=3):
     """IIN of the model, as kaobi.va computes it, for checks against the block runs."""
     ibias = bias_current(vdd, temp_c, p)
-    iref = reference_ratio(core_vx(I0, vdd, temp_c, p), vdd, temp_c, p) * ibias
+    imd = p["md_units"] * ibias
+    iref = reference_ratio(core_vx(I0, vdd, temp_c, p), vdd, temp_c, p) * imd
     for _ in range(iters - 1):
-        iref = reference_ratio(core_vx(np.maximum(iref, 1e-18), vdd, temp_c, p), vdd, temp_c, p) * ibias
+        iref = reference_ratio(core_vx(np.maximum(iref, 1e-18), vdd, temp_c, p), vdd, temp_c, p) * imd
     return iref * core_copy(vdd, temp_c, p)
 
 
@@ -339,6 +340,11 @@ def fit_all(folder):
     iref = np.r_[ref["iref"], ref_s["iref"]]
     res["reference"] = residual_pct(reference_ratio(vx, vdd, temp, p) * imd, iref)
 
+    # Md's current over the bias current, the count of bias units copied into it
+    og_keys = list(zip(og["temp_c"], og["sweep"]))
+    ref_at = match(list(zip(ref_s["temp_c"], ref_s["sweep"])), og_keys, "reference supply")
+    p["md_units"] = float(np.mean(_positive(ref_s["imd"], "Md") / og["ibias"][ref_at]))
+
     # core: the sink sweep at 1.8 V, and the supply sweep at 10 nA
     p.update(fit_core(core["sweep"], core["temp_c"], core["vx_v"], core["iout"],
                       core_s["sweep"], core_s["temp_c"], core_s["vx_v"], core_s["iout"], core_s["ix_a"]))
@@ -358,8 +364,6 @@ def fit_all(folder):
             bank_copy(name, table["vout"][use], table["temp_c"][use], p) * I0, table["iout"][use])
 
     # supply current of each stage against the current that scales it
-    og_keys = list(zip(og["temp_c"], og_v))
-    ref_at = match(list(zip(ref_s["temp_c"], ref_s["sweep"])), og_keys, "reference supply")
     core_at = match(list(zip(core_s["temp_c"], core_s["sweep"])), og_keys, "core supply")
     ib_ref = og["ibias"][ref_at]
     p["qb_bias"] = float(np.mean(_positive(ref_s["idd"], "reference supply") / ib_ref))

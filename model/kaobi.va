@@ -16,6 +16,7 @@ module kaobi(VDD, VSS, ISRC, ISNK1, ISNK2);
     parameter real ib_vdd = 0.0;
     parameter real ib_tv = 0.0;
     // ref_mos and the ctat follower
+    parameter real md_units = 2.0 from (0:inf);
     parameter real ar0 = 1.2 from (0:inf);
     parameter real ar_v = 0.012;
     parameter real ar_t2 = 0.0;
@@ -73,19 +74,19 @@ module kaobi(VDD, VSS, ISRC, ISNK1, ISNK2);
         ibias = fon * ib0 * pow(T / T0, ib_xt)
                 * exp(ib_t2 * dT * dT + ib_t3 * dT * dT * dT + ib_vdd * dv + ib_tv * dT * dv);
 
-        // md to mref ratio, the follower offset acting as a fixed gate step ar_v
+        // md carries md_units bias units; md to mref ratio, the follower offset acting as a fixed gate step ar_v
         a = ar0 * exp(ar_v * (1.0 / ut - 1.0 / ut0) + ar_t2 * dT * dT + ar_t3 * dT * dT * dT + ar_vdd * dv);
 
         // VX rises slowly with the Mref current, which depends on VX;
         // two fixed-point steps from 10 nA settle it far inside the fit's error
         vx = ut * (vx_n + vx_t1 * dT + vx_t2 * dT * dT + vx_vdd * dv);
-        iref = a * exp(ar_x * vx / ut) * (1.0 - exp(-vx / ut)) * ibias;
+        iref = a * exp(ar_x * vx / ut) * (1.0 - exp(-vx / ut)) * md_units * ibias;
         vx = ut * (vx_n + vx_t1 * dT + vx_t2 * dT * dT + vx_vdd * dv
                    + vx_i * ln(max(iref, 1e-18) / 10e-9));
-        iref = a * exp(ar_x * vx / ut) * (1.0 - exp(-vx / ut)) * ibias;
+        iref = a * exp(ar_x * vx / ut) * (1.0 - exp(-vx / ut)) * md_units * ibias;
         vx = ut * (vx_n + vx_t1 * dT + vx_t2 * dT * dT + vx_vdd * dv
                    + vx_i * ln(max(iref, 1e-18) / 10e-9));
-        iref = a * exp(ar_x * vx / ut) * (1.0 - exp(-vx / ut)) * ibias;
+        iref = a * exp(ar_x * vx / ut) * (1.0 - exp(-vx / ut)) * md_units * ibias;
 
         // copy to the bank
         iin = iref * kc0 * (1.0 + kc_t1 * dT + kc_t2 * dT * dT) * exp(kc_vdd * dv);

@@ -1,9 +1,14 @@
 .subckt ctat_gen VDD VSS PB NB PCAS NCAS V1 VCTAT TAIL
 
-* ibias copy into md, bias unit and its cascode
-XMb1_1 sb PB mb1_1 VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMb1_2 mb1_1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMb1c V1 PCAS sb VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* two bias units into md, with their cascodes
+XMb1a_1 sb PB mb1a_1 VDD sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMb1a_2 mb1a_1 PB mb1a_2 VDD sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMb1a_3 mb1a_2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMb1b_1 sb PB mb1b_1 VDD sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMb1b_2 mb1b_1 PB mb1b_2 VDD sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMb1b_3 mb1b_2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMb1ca V1 PCAS sb VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMb1cb V1 PCAS sb VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pair tail
 * left uncascoded because TAIL sits only about 4 UT above VSS and follows V1, not VDD
@@ -16,8 +21,8 @@ Xpair VDD VSS V1 vfb VCTAT TAIL PCAS NCAS ctat_pair
 * it sits here because the drawn pair holds no source
 Vloop vfb VCTAT 0
 
-* follower compensation, 1 pF mim on the dominant node
-XCc VCTAT VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+* follower compensation, 2.3 pF mim on the dominant node for 60 degrees
+XCc VCTAT VSS sky130_fd_pr__cap_mim_m3_1 W=34 L=34
 
 * wire loads
 Cw_sb sb VSS 2f

@@ -1,10 +1,10 @@
 .subckt ctat_pair VDD VSS V1 VFB VCTAT TAIL PCAS NCAS
 
 * input pair, k17/k18 = 2 and k14/k13 = 2 give VGG = eta UT ln 4
-* w/l of 6 keeps md at about 65 times the pair density, so TAIL clears 4 UT
-XM17a d17 V1 TAIL VSS sky130_fd_pr__nfet_01v8 W=36 L=6 ad=10.44 as=10.44 pd=72.58 ps=72.58
-XM17b d17 V1 TAIL VSS sky130_fd_pr__nfet_01v8 W=36 L=6 ad=10.44 as=10.44 pd=72.58 ps=72.58
-XM18 d18 VFB TAIL VSS sky130_fd_pr__nfet_01v8 W=36 L=6 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* w/l of 30 puts TAIL 4.2 UT above VSS at ff 70 C and 4.5 UT at tt, out of the tail's triode
+XM17a d17 V1 TAIL VSS sky130_fd_pr__nfet_01v8 W=120 L=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XM17b d17 V1 TAIL VSS sky130_fd_pr__nfet_01v8 W=120 L=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XM18 d18 VFB TAIL VSS sky130_fd_pr__nfet_01v8 W=120 L=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * input cascodes, equal density so d17 and d18 sit together
 XM17c mir NCAS d17 VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,15 +1,20 @@
 .subckt oguey_bias VDD VSS PB NB PCAS NCAS G
 
-* pfet mirror, two 20/20 segments a side, sized for mismatch
+* pfet mirror, three 24/16 segments a side, sized for mismatch
 * every pfet copy on PB uses this unit
-XMp1_1 p1 PB mp1_1 VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMp1_2 mp1_1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* a larger unit slows the bias loop past the slow-sag row at ff 70 C
+XMp1_1 p1 PB mp1_1 VDD sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMp1_2 mp1_1 PB mp1_2 VDD sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMp1_3 mp1_2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMp1c NB PCAS p1 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMp2_1 p2 PB mp2_1 VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMp2_2 mp2_1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMp2_1 p2 PB mp2_1 VDD sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMp2_2 mp2_1 PB mp2_2 VDD sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMp2_3 mp2_2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMp2c PB PCAS p2 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * m1 diode, 8/16 for mismatch
+* larger m1 and m2 slow NB past 2.8 ms of start-up at ss 70 C 1.6 V and add junction
+* leakage that lifts the output above 60 C
 XM1cas NB NCAS n1 VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM1 n1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -49,8 +54,9 @@ XMt16 tr15 g VSS VSS sky130_fd_pr__nfet_01v8 W=0.9 L=20 ad=0.261 as=0.261 pd=2.3
 
 * gate drive, one unit gives about Ibias
 * the gate line holds 580 um2 of long gates, so the drive sets how fast the loop settles
-XMf1_1 f1 PB mf1_1 VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMf1_2 mf1_1 PB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMf1_1 f1 PB mf1_1 VDD sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMf1_2 mf1_1 PB mf1_2 VDD sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMf1_3 mf1_2 PB VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMfc g PCAS f1 VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * gate diode, 24 segments of W 0.6 in moderate inversion

@@ -144,9 +144,10 @@ XMswc xc kickd inj VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 p
 XMpcs xp bs inj VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswp PCAS kickd xp VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* one unit from the pair tail pulls the load line down sooner
+* two units from the pair tail pull the load line down sooner
 * more lifts VCTAT while injecting and the peak with it
-XMtb xt bs inj VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtb1 xt bs inj VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtb2 xt bs inj VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswt TAIL kickd xt VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * triode gate precharge, a follower from a gate diode replica
@@ -169,6 +170,13 @@ XMfol push gg TG VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58
 XMtgb1 xg bs tgb VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMtgb2 tgb bs inj VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMtgs TG kickd xg VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* a quarter unit more brake keeps the gate below its final value at ff 70 C, where
+* the larger bias lines otherwise leave it high at release and slow to settle
+XMtgb3 xg2 bs tgb2 VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtgb4 tgb2 bs tgb3 VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtgb5 tgb3 bs tgb4 VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtgb6 tgb4 bs inj VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtgs2 TG kickd xg2 VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * zero-volt probes so that testbenches can read what the start-up pulls and pushes
 Vinj inj VSS 0
@@ -205,6 +213,9 @@ Cw_hi1 hi1 VSS 1f
 Cw_hi2 hi2 VSS 1f
 Cw_irep irep VSS 1f
 Cw_tgb tgb VSS 1f
+Cw_tgb2 tgb2 VSS 1f
+Cw_tgb3 tgb3 VSS 1f
+Cw_tgb4 tgb4 VSS 1f
 Cw_st1 st1 VSS 1f
 Cw_st2 st2 VSS 1f
 Cw_st3 st3 VSS 1f

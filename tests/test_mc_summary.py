@@ -36,6 +36,25 @@ def test_netlists_of_the_run():
     assert "with ref_mos extracted from its layout and oguey_bias and startup as schematics" in text
 
 
+def test_run_at_another_corner_reads_its_own_samples(tmp_path):
+    shutil.copytree(CASES / "mc_run_good", tmp_path / "run")
+    folder = tmp_path / "run" / "spec" / "iout"
+    for index in (1, 2, 3):
+        (folder / f"tt_sample_{index}").rename(folder / f"ss_cold_sample_{index}")
+    summary = mc.summarize(tmp_path / "run", "ss_cold")
+    assert summary["outputs"][1]["ratio_pct"] == pytest.approx(5.0)
+    text = mc.render(summary, {"command": "c", "target": "t", "date": "d", "commit": "x", "changed": []}, 30.0)
+    assert text.startswith("Mismatch run at ss_cold\n=======================\n")
+    assert "iout testbench at ss, 1.6 V and 0 C," in text
+    with pytest.raises(mc.SummaryError, match="missing"):
+        mc.summarize(tmp_path / "run", "ff_hot")
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(mc.SummaryError, match="unknown corner nominal"):
+        mc.summarize(CASES / "mc_run_good", "nominal")
+
+
 def test_run_without_netlists_fails(tmp_path):
     shutil.copytree(CASES / "mc_run_good", tmp_path / "run")
     shutil.rmtree(tmp_path / "run" / "netlists")

@@ -75,7 +75,7 @@ def test_gate_source_goes_in_series_with_the_gate(tmp_path):
 
 def test_transistor_without_a_constant_fails():
     with pytest.raises(mb.BreakdownError, match="no matching constant"):
-        case_blocks("mismatch_netlist_lvt_nfet.sp")
+        case_blocks("mismatch_netlist_no_constant.sp")
 
 
 def test_size_with_a_suffix_fails():

@@ -16,7 +16,7 @@ import fit  # noqa: E402
 KNOWN = {
     "von0": 1.05, "von_t": -0.002, "vwid": 0.05,
     "ib0": 11e-9, "ib_xt": 0.43, "ib_t2": 5e-6, "ib_t3": 2e-8, "ib_vdd": 0.003, "ib_tv": -1e-5,
-    "ar0": 1.19, "ar_v": 0.0119, "ar_t2": 3e-6, "ar_t3": -2e-8, "ar_x": 0.02, "ar_vdd": 0.004,
+    "md_units": 2.0, "ar0": 1.19, "ar_v": 0.0119, "ar_t2": 3e-6, "ar_t3": -2e-8, "ar_x": 0.02, "ar_vdd": 0.004,
     "vx_n": 1.69, "vx_t1": -5e-4, "vx_t2": 4e-6, "vx_i": 0.06, "vx_vdd": 0.0025,
     "kc0": 0.93, "kc_t1": 3e-5, "kc_t2": 6e-7, "kc_vdd": -0.0016,
     "kb_src": 0.998, "kb_src_t": 2e-5, "gb_src": -4e-4, "vb0_src": 1.35,
@@ -60,17 +60,17 @@ def synthetic_runs(folder, p):
         for x in np.arange(1.55, 1.86, 0.05):
             rows.append((x * ut, temp))
     vx, t = np.array(rows).T
-    imd = fit.bias_current(1.8, t, p)
+    imd = p["md_units"] * fit.bias_current(1.8, t, p)
     iref = fit.reference_ratio(vx, 1.8, t, p) * imd
     write(folder / "ref.dat", ["v-sweep", "temp_c", "vdd_v", "imd", "iref", "idd"],
-          [vx, t, np.full_like(t, 1.8), imd, iref, p["qb_bias"] * imd])
+          [vx, t, np.full_like(t, 1.8), imd, iref, p["qb_bias"] * imd / p["md_units"]])
 
     v, t = grid(SUPPLY)
     vx = 1.7 * fit.K_Q * fit.kelvin(t)
-    imd = fit.bias_current(v, t, p)
+    imd = p["md_units"] * fit.bias_current(v, t, p)
     iref = fit.reference_ratio(vx, v, t, p) * imd
     write(folder / "ref_supply.dat", ["v-sweep", "temp_c", "vx_v", "imd", "iref", "idd"],
-          [v, t, vx, imd, iref, p["qb_bias"] * imd])
+          [v, t, vx, imd, iref, p["qb_bias"] * imd / p["md_units"]])
 
     ix, t = grid(np.arange(6e-9, 16.1e-9, 2e-9))
     vx = fit.core_vx(ix, 1.8, t, p)
@@ -125,11 +125,11 @@ def test_a_swapped_sign_comes_back_swapped(tmp_path):
 
 
 def test_model_current_follows_the_equations():
-    # 27 C, 1.8 V: Iref = A (1 - exp(-VX/UT)) Ibias, IIN = kc0 Iref
+    # 27 C, 1.8 V: Iref = A (1 - exp(-VX/UT)) Imd, Imd = md_units Ibias, IIN = kc0 Iref
     p = dict(KNOWN, vx_i=0.0, ar_x=0.0)
     ut = fit.K_Q * fit.T0
     ibias = p["ib0"] / (1 + np.exp(-(1.8 - p["von0"]) / p["vwid"]))
-    expected = p["kc0"] * p["ar0"] * (1 - np.exp(-p["vx_n"])) * ibias
+    expected = p["kc0"] * p["ar0"] * (1 - np.exp(-p["vx_n"])) * p["md_units"] * ibias
     assert fit.output_current(1.8, 27.0, p) == pytest.approx(expected, rel=1e-9)
     assert fit.core_vx(fit.I0, 1.8, 27.0, p) == pytest.approx(p["vx_n"] * ut, rel=1e-9)
 

@@ -38,6 +38,7 @@ SAMPLES = 30
 # threshold matching constants of the PDK's Monte Carlo model, mV um
 PELGROM = {
     "sky130_fd_pr__nfet_01v8": 3.356,
+    "sky130_fd_pr__nfet_01v8_lvt": 5.456,
     "sky130_fd_pr__pfet_01v8": 5.856,
     "sky130_fd_pr__pfet_01v8_lvt": 10.89,
 }
@@ -645,8 +646,8 @@ def render(versions, command, made):
         "times its threshold sigma. Every instance draws its threshold on its own, so the shares "
         "add as a root sum of squares.", "",
         "The threshold sigma is the one that the PDK's Monte Carlo model draws, A/sqrt(W L) with "
-        "W and L in um. A is 3.356 mV um for nfet_01v8, 5.856 mV um for pfet_01v8 and 10.89 mV um "
-        "for pfet_01v8_lvt. The nfet_01v8 subcircuit alone multiplies its draw by the small-geometry "
+        "W and L in um. A is 3.356 mV um for nfet_01v8, 5.456 mV um for nfet_01v8_lvt, 5.856 mV um "
+        "for pfet_01v8 and 10.89 mV um for pfet_01v8_lvt. The nfet_01v8 subcircuit alone multiplies its draw by the small-geometry "
         "factor (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(W L) + 0.999).", "",
         f"The operating point starts from every node voltage at the end of a {SETTLE_MS:g} ms "
         f"power-up transient, because the circuit settles slowly at tt. Its source output must lie "

@@ -30,7 +30,7 @@ slope difference between a short Md and a long Mref of the same flavour.
 | Block | Ports | Function |
 |---|---|---|
 | oguey_bias | VDD VSS PB NB PCAS NCAS G | weak-inversion pair with a stacked triode nfet, gate drive, cascode biases; G is the triode gate |
-| ctat_gen | VDD VSS PB NB PCAS NCAS V1 VCTAT TAIL | copy of Ibias into Md, pair tail, 1 pF on VCTAT |
+| ctat_gen | VDD VSS PB NB PCAS NCAS V1 VCTAT TAIL | two copies of Ibias into Md, pair tail, 2.3 pF on VCTAT |
 | ctat_pair | VDD VSS V1 VFB VCTAT TAIL PCAS NCAS | M17, M18, pfet load M13, M14 and their cascodes |
 | ref_mos | VX VCTAT V1 VSS | Md and Mref |
 | ptat_core | VDD VSS PCAS NCAS PC VX IOUT SENSE | beta-multiplier with Mref as its degeneration, copy to the bank, start-up sense |
@@ -48,17 +48,17 @@ diodes (0.69 nA at tt, 0.06 nA at ss, 0 C, 1.6 V and 5.7 nA at ff, 70 C,
 1.95 V) pulls the node the same way, through a copy at half its current.
 While injecting, a reference of about two threshold voltages across a long
 nfet (37 nA at tt) sets three things: the release threshold, a clamp that
-pulls PB and PC hard only down to a replica of the 20/40 bias unit, and a
+pulls PB and PC hard only down to a replica at the bias unit's density, and a
 follower that precharges the Oguey's triode gate (TG on the top level) to
-just below its final voltage. It also pulls PCAS and the CTAT pair's tail
-with one unit each. Two long nfet diodes hold the decision node near 1.1 V
+just below its final voltage, braked by one and a quarter units pulled from
+it. It also pulls PCAS with one unit and the CTAT pair's tail with two. Two long nfet diodes hold the decision node near 1.1 V
 while injecting, so that the sense discharges its capacitor over about half
 the supply and release follows the threshold within about 0.1 ms. Release
 needs 40% of the settled sense current at tt and 70% at ff, 70 C, 1.95 V,
 where the always-on pull is largest; over mismatch that threshold holds by 7
 sigma or more at every corner. Once the sense passes the threshold, the
 reference and every pull switch off and the injector passes 2 to 5 pA. The
-loops then finish at their own current, and no output rises past 2.1 times
+loops then finish at their own current, and no output rises past 1.93 times
 its final value during start-up. With the chain's copy and the sense copy,
 the start-up draws 1.8 nA at tt when released.
 ctat_pair takes the follower's feedback on VFB, so that the drawn pair holds
