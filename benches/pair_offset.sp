@@ -9,18 +9,26 @@ Xdut vdd 0 v1 vfb vctat tail pcas ncas ctat_pair
 Vloop vfb vctat 0
 
 * compensation, as on VCTAT in ctat_gen
-Cload vctat 0 1p
+Cload vctat 0 2.3p
 
-* v1 from an md replica at 10 nA, the eight fingers of ref_mos
-Iv1 vdd v1 10n
-XMd1 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.05 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMd2 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.05 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMd3 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.05 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMd4 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.05 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMd5 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.05 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMd6 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.05 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMd7 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.05 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMd8 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.05 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* v1 from an md replica at 20 nA, the sixteen fingers of ref_mos
+Iv1 vdd v1 20n
+XMd1 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMd2 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMd3 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMd4 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMd5 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMd6 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMd7 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMd8 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMd9 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMd10 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMd11 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMd12 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMd13 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMd14 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMd15 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMd16 v1 v1 0 0 sky130_fd_pr__nfet_01v8 W=3.5 L=2.1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * tail, 5 nA test current
 Itail tail 0 5n

@@ -122,7 +122,7 @@ XMhi1 kick pp hi1 VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps
 XMhi2 hi1 pp hi2 VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMhi3 hi2 pp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* clamp levels, a replica of the 20/40 bias unit at half its width
+* clamp levels, a replica at half the bias unit's w/l
 * half a reference unit puts PB's clamp below the final density, so the bias loop finishes alone;
 * a full unit starts ss 0 C faster but peaks past 3 at ss 0 C 1.95 V, Gc sits higher so PC is pulled less
 XMrep R R VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=20 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -72,7 +72,7 @@ from the Mref branch into the start-up's sense mirror.
 ## Results
 
 Every figure below comes from one `signoff run signoff/kaobi.toml` (SIGNOFF
-PASS) on the testbenches, netlists and configuration of commit 0dd6bcf, with
+PASS) on the testbenches, netlists and configuration of commit f667df5, with
 ref_mos, ctat_pair and mirror_bank simulated from their extracted layouts (Magic, capacitance only) and the other blocks from their
 schematics (junction areas and estimated wire loads). The typical corner is tt,
 1.8 V, 27 C. The worst case is taken over tt, ss_cold (ss, 1.6 V, 0 C) and
@@ -83,34 +83,40 @@ to the end of the run when the final value is more than 12.5% off 10 nA.
 
 | Figure | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| Worst output against 10 nA at 27 C, 1.8 V | 2% | 0.39% | | |
-| Worst output against 10 nA, 0/27/70 C and 1.6/1.8/1.95 V | 12.5% | 1.80% | 3.80% | ss_cold, 0 C, 1.95 V |
-| Output after power-up against 10 nA | 12.5% | 0.36% | 3.62% | ss_cold |
-| Box temperature coefficient, 0 to 70 C | 500 ppm/C | 252 ppm/C | 400 ppm/C | ss_cold |
-| Box temperature coefficient at tt (stretch) | 150 ppm/C | 252 ppm/C | | unmet, stretch |
-| Source sigma/mu, 30 samples | 3% | 2.96% | | |
-| Source sigma/mu, 30 samples (stretch) | 1.5% | 2.96% | | unmet, stretch |
-| Sink-to-sink sigma, 30 samples | 1% | 0.45% | | |
-| Line sensitivity, 1.6 to 1.95 V | 1 %/V | 0.43 %/V | 0.47 %/V | ss_cold |
-| Start-up t90 after a 10 us ramp | 2 ms | 1.41 ms | 1.41 ms | tt |
-| Injector release after a 10 us ramp (own) | 2 ms | 0.83 ms | 1.00 ms | ss_cold |
-| Start-up after a 1 us, 1 ms, 10 ms and 50 ms ramp (own) | 2 ms | 1.41 ms | 1.41 ms | tt, 1 us |
-| Highest output during start-up against its final value, 10 us and 1 ms ramps (own) | 3 | 2.03 | 2.09 | ss_cold, 10 us |
-| Recovery after dips to 0 V of 20 us and 1 ms (own) | 2 ms | 0.96 ms | 1.22 ms | ff_hot, 1 ms |
-| Recovery after sags to 0.6 V and 0.8 V for 1 ms (own) | 2 ms | 0.77 ms | 0.95 ms | ff_hot, 0.6 V |
-| Recovery after a sag to 0.6 V in 1 ms and back in 1 ms (own) | 2 ms | 0.55 ms | 0.70 ms | ff_hot |
-| Recovery after ten dips to 0 V of 5 us, 50 us apart (own) | 2 ms | 0.78 ms | 1.09 ms | ff_hot |
-| Start-up after a 10 us ramp over 30 mismatch samples at ff_hot, worst sample (own) | 2 ms | | 1.43 ms | ff_hot, sample 14 |
-| Excursion after a 0.35 V step up in 1 us (own) | 10% | 6.99% | 7.37% | ss_cold |
-| Excursion after a 0.35 V step down in 1 us (own) | 10% | 7.27% | 7.71% | ss_cold |
-| Back within 1% after the step up (own) | 1 ms | 0.30 ms | 0.31 ms | ss_cold |
-| Back within 1% after the step down (own) | 1 ms | 0.30 ms | 0.31 ms | ss_cold |
-| Supply power | 250 nW at tt | 195 nW | | |
-| Verilog-A model against the transistors, 0 to 70 C, 1.6 to 1.95 V | 3% | 0.22% | 0.32% | ss_cold |
-| Model output against 10 nA at 27 C (own) | 12.5% | 0.31% | 1.77% | ss_cold |
-| Model box temperature coefficient, 0 to 70 C (own) | 500 ppm/C | 256 ppm/C | 380 ppm/C | ss_cold |
-| CTAT follower phase margin | 45 deg | 53.7 deg | 52.6 deg | ss_cold |
+| Worst output against 10 nA at 27 C, 1.8 V | 2% | 0.83% | | |
+| Worst output against 10 nA, 0/27/70 C and 1.6/1.8/1.95 V | 12.5% | 2.14% | 4.28% | ss_cold, 0 C, 1.95 V |
+| Output after power-up against 10 nA | 12.5% | 0.83% | 4.10% | ss_cold |
+| Box temperature coefficient, 0 to 70 C | 500 ppm/C | 222 ppm/C | 354 ppm/C | ss_cold |
+| Box temperature coefficient at tt (stretch) | 150 ppm/C | 222 ppm/C | | unmet, stretch |
+| Source sigma/mu, 30 samples | 3% | 2.88% | | |
+| Source sigma/mu, 30 samples (stretch) | 1.5% | 2.88% | | unmet, stretch |
+| Sink-to-sink sigma, 30 samples | 1% | 0.60% | | |
+| Line sensitivity, 1.6 to 1.95 V | 1 %/V | 0.47 %/V | 0.52 %/V | ss_cold |
+| Start-up t90 after a 10 us ramp | 2 ms | 1.45 ms | 1.64 ms | ff_hot |
+| Injector release after a 10 us ramp (own) | 2 ms | 0.89 ms | 1.07 ms | ss_cold |
+| Start-up after a 1 us, 1 ms, 10 ms and 50 ms ramp (own) | 2 ms | 1.45 ms | 1.64 ms | ff_hot, 1 us |
+| Highest output during start-up against its final value, 10 us and 1 ms ramps (own) | 3 | 1.92 | 1.93 | ss_cold, 10 us |
+| Recovery after dips to 0 V of 20 us and 1 ms (own) | 2 ms | 1.21 ms | 1.48 ms | ff_hot, 1 ms |
+| Recovery after sags to 0.6 V and 0.8 V for 1 ms (own) | 2 ms | 1.00 ms | 1.11 ms | ff_hot, 0.6 V |
+| Recovery after a sag to 0.6 V in 1 ms and back in 1 ms (own) | 2 ms | 0.88 ms | 1.00 ms | ff_hot |
+| Recovery after ten dips to 0 V of 5 us, 50 us apart (own) | 2 ms | 0.98 ms | 1.23 ms | ff_hot |
+| Start-up after a 10 us ramp over 30 mismatch samples at ff_hot, worst sample (own) | 2 ms | | 1.73 ms | ff_hot, sample 8 |
+| Excursion after a 0.35 V step up in 1 us (own) | 10% | 6.99% | 7.36% | ss_cold |
+| Excursion after a 0.35 V step down in 1 us (own) | 10% | 7.22% | 7.66% | ss_cold |
+| Back within 1% after the step up (own) | 1 ms | 0.40 ms | 0.43 ms | ss_cold |
+| Back within 1% after the step down (own) | 1 ms | 0.41 ms | 0.43 ms | ss_cold |
+| CTAT pair tail above VSS (own) | at least 4 UT | 4.45 UT | 4.21 UT | ff_hot |
+| Supply power | 250 nW at tt | 215 nW | | |
+| Verilog-A model against the transistors, 0 to 70 C, 1.6 to 1.95 V | 3% | 0.48% | 0.50% | ss_cold |
+| Model output against 10 nA at 27 C (own) | 12.5% | 0.48% | 2.08% | ss_cold |
+| Model box temperature coefficient, 0 to 70 C (own) | 500 ppm/C | 238 ppm/C | 346 ppm/C | ss_cold |
+| CTAT follower phase margin | 45 deg | 65.4 deg | 64.0 deg | ss_cold |
 | Oguey and PTAT loops, phase margin | 45 deg | 180 deg | | by convention, see below |
+
+The pair tail reads 115 mV at tt, 110 mV at ss_cold and 125 mV at ff_hot, from
+the iout testbench. Every settled figure is the average of 5.5 to 6 ms after
+power-up: at ss, 70 C, 1.6 V, inside the tempco sweep of ss_cold, the circuit
+takes 2.8 ms to start (see signoff/pending), and at 4 ms it still read 1.2% low.
 
 A t90 of zero after the 10 ms and 50 ms ramps means every output is already within 10%
 of its final value, and the injector released, when the ramp ends.
@@ -123,23 +129,62 @@ low frequency, T(0), and its peak magnitude:
 | Loop | tt T(0) / peak | ss_cold T(0) / peak | ff_hot T(0) / peak |
 |---|---|---|---|
 | Oguey bias | 0.544 / 0.544 | 0.543 / 0.543 | 0.542 / 0.542 |
-| PTAT core | 0.223 / 0.223 | 0.224 / 0.231 | 0.220 / 0.220 |
+| PTAT core | 0.247 / 0.296 | 0.247 / 0.300 | 0.246 / 0.291 |
 
-The CTAT follower's T(0) is 390 at tt, 371 at ss_cold and 198 at ff_hot.
+The CTAT follower's T(0) is 129 at tt, 122 at ss_cold and 104 at ff_hot. The
+pair's shorter channel, 4 um against 6 um before the resize, lowers its output
+resistance, so T(0) fell from 390 at tt; the follower's static error is folded
+into the trim of Mref's length.
 
 The mismatch figures and their breakdown by device are in doc/mismatch_breakdown.rst,
 the 300-sample run in doc/mc300.rst and the crossing runs in doc/crossings.rst.
 The datasheet, doc/datasheet.rst, gathers every figure with its source. Everything
 unmet or not built is listed in signoff/pending.
 
+### Mismatch allocation
+
+Each transistor's share of the source's sigma/mu is abs(S) times its
+threshold sigma A/sqrt(W L), so for a target the least gate area gives each
+device an area in proportion to abs(S) A. Summed over every device but the
+bank, abs(S) A is about 190 %um. With the bank's 0.96% fixed by its 150 um2
+devices, 1.3% needs about 47,000 um2 of gate area at that optimum, 1.5% about
+27,000 um2 and 2.2% about 9,300 um2, against 11,200 um2 outside the bank
+before the resize. Three limits keep the built circuit from that optimum. A
+ratio is only exact between equal units, so a mirror and its copies grow
+together. Md grows only as fingers beside Mref stacks, at a density the
+pair tail needs (4 UT), so it takes twice the bias current. The start-up and
+brown-out rows bound the gate area of PB, NB and the core's nfet gates: the
+loops recover from a slow sag alone, at the bias loop's slow mode. The resize
+below is the largest that keeps every start-up row met at the three corners
+(doc/failures.rst); its 2.41% by sensitivity misses the 2.2% that would give
+the 3% row 30% margin.
+
+| Block | Before, by sensitivity | After | Gate area before (um2) | After (um2) |
+|---|---|---|---|---|
+| oguey_bias | 1.89% | 1.66% | 4,784 | 5,840 |
+| ref_mos | 1.29% | 0.88% | 416 | 1,580 |
+| ctat_pair | 1.03% | 0.89% | 1,560 | 2,352 |
+| mirror_bank | 0.96% | 0.96% | 913 | 913 |
+| ptat_core | 0.78% | 0.73% | 2,728 | 2,882 |
+| ctat_gen | 0.34% | 0.20% | 824 | 2,336 |
+| startup | 0.00% | 0.00% | 794 | 800 |
+| total | 2.82% | 2.41% | 12,019 | 16,703 |
+
+What changed: the PB unit from two 20/20 to three 24/16 segments (Mp1, Mp2,
+the gate drive and the copies into Md), Md from 8 to 16 fingers fed by two
+bias units with Mref at 16 stacks of four segments, the pair from W/L 12 at
+L 6 to W/L 30 at L 4 (tail from 2.9 to 4.5 UT at tt), M21, M22 from 4/8 to
+5.6/11.2 and the VCTAT capacitor from 1 to 2.3 pF. Power rose from 195 to
+215 nW at tt, 18 nW of it the second bias unit into Md.
+
 ### Drawn core
 
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
-| ref_mos | 22.29 x 51.56 | 1,149 |
-| ctat_pair | 37.62 x 134.22 | 5,050 |
+| ref_mos | 36.22 x 92.28 | 3,342 |
+| ctat_pair | 63.86 x 139.22 | 8,891 |
 | mirror_bank | 116.30 x 53.77 | 6,253 |
-| drawn core | | 12,452 |
+| drawn core | | 18,486 |
 
 The areas are the cells' bounding boxes from `make layout`. Each cell is signed
 off in a configuration of its own (signoff/ref_mos.toml, ctat_pair.toml,
