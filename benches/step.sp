@@ -121,7 +121,8 @@ let isnk1_a = i(vsnk1)
 let isnk2_a = i(vsnk2)
 set wr_singlescale
 set wr_vecnames
-set numdgt=6
+* twelve digits keep the short steps at a supply edge apart in time
+set numdgt=12
 wrdata step.dat vdd_v isrc_a isnk1_a isnk2_a
 .endc
 .end

@@ -137,7 +137,9 @@ resistance, so T(0) fell from 390 at tt; the follower's static error is folded
 into the trim of Mref's length.
 
 The mismatch figures and their breakdown by device are in doc/mismatch_breakdown.rst,
-the 300-sample run in doc/mc300.rst and the crossing runs in doc/crossings.rst.
+the 300-sample run at tt in doc/mc300.rst, the 100-sample runs at ss_cold and
+ff_hot in doc/mc_ss_cold.rst and doc/mc_ff_hot.rst (`make mc-corners`), and the
+crossing runs in doc/crossings.rst and doc/crossings_startup.rst.
 The datasheet, doc/datasheet.rst, gathers every figure with its source. Everything
 unmet or not built is listed in signoff/pending.
 
