@@ -159,7 +159,10 @@ brown-out rows bound the gate area of PB, NB and the core's nfet gates: the
 loops recover from a slow sag alone, at the bias loop's slow mode. The resize
 below is the largest that keeps every start-up row met at the three corners
 (doc/failures.rst); its 2.41% by sensitivity misses the 2.2% that would give
-the 3% row 30% margin.
+the 3% row 30% margin. Sampled, the source reads 2.26% over 300 samples at tt
+(`make mc300`), 2.53% over 100 at ss_cold and 2.18% over 100 at ff_hot
+(`make mc-corners`), against 2.91%, 3.10% and 2.68% before. The 30 fixed seeds
+of the CI row read 2.88%, high in the 13% spread of a 30-sample sigma.
 
 | Block | Before, by sensitivity | After | Gate area before (um2) | After (um2) |
 |---|---|---|---|---|
