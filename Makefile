@@ -132,12 +132,12 @@ mc300: layout
 
 # mismatch runs at the cold and hot corners, outside CI, where the row is not locked
 MC_CORNER_SAMPLES ?= 100
+MC_CORNER_RUN = signoff sim $(CONFIG) iout --corner $$corner --samples $(MC_CORNER_SAMPLES) -j 2 --out build/mc_$$corner
 mc-corners: layout
 	for corner in ss_cold ff_hot; do \
 	  $(PYTHON) tools/mc_summary.py stamp --target "mc-corners MC_CORNER_SAMPLES=$(MC_CORNER_SAMPLES)" build/mc_$$corner.json -- \
-	    signoff sim $(CONFIG) iout --corner $$corner --samples $(MC_CORNER_SAMPLES) -j 2 --out build/mc_$$corner; \
-	  signoff sim $(CONFIG) iout --corner $$corner --samples $(MC_CORNER_SAMPLES) -j 2 --out build/mc_$$corner \
-	    || echo "signoff sim exit $$? at $$corner"; \
+	    $(MC_CORNER_RUN); \
+	  $(MC_CORNER_RUN) || echo "signoff sim exit $$? at $$corner"; \
 	  $(PYTHON) tools/mc_summary.py summary build/mc_$$corner.json build/mc_$$corner doc/mc_$$corner.rst --corner $$corner || exit 1; \
 	done
 

@@ -56,7 +56,7 @@ module kaobi(VDD, VSS, ISRC, ISNK1, ISNK2);
     parameter real qb_core = 3.0 from [0:inf);
     parameter real qb_bank = 2.0 from [0:inf);
 
-    real T, T0, dT, ut, ut0, vdd, dv, fon, ibias, a, iref, vx, iin, vo, i_src, i_snk1, i_snk2;
+    real T, T0, dT, ut, ut0, vdd, dv, fon, ibias, imd, a, iref, vx, iin, vo, i_src, i_snk1, i_snk2;
 
     analog begin
         T = $temperature;
@@ -74,19 +74,22 @@ module kaobi(VDD, VSS, ISRC, ISNK1, ISNK2);
         ibias = fon * ib0 * pow(T / T0, ib_xt)
                 * exp(ib_t2 * dT * dT + ib_t3 * dT * dT * dT + ib_vdd * dv + ib_tv * dT * dv);
 
-        // md carries md_units bias units; md to mref ratio, the follower offset acting as a fixed gate step ar_v
+        // md carries md_units bias units
+        imd = md_units * ibias;
+
+        // md to mref ratio, the follower offset acting as a fixed gate step ar_v
         a = ar0 * exp(ar_v * (1.0 / ut - 1.0 / ut0) + ar_t2 * dT * dT + ar_t3 * dT * dT * dT + ar_vdd * dv);
 
         // VX rises slowly with the Mref current, which depends on VX;
         // two fixed-point steps from 10 nA settle it far inside the fit's error
         vx = ut * (vx_n + vx_t1 * dT + vx_t2 * dT * dT + vx_vdd * dv);
-        iref = a * exp(ar_x * vx / ut) * (1.0 - exp(-vx / ut)) * md_units * ibias;
+        iref = a * exp(ar_x * vx / ut) * (1.0 - exp(-vx / ut)) * imd;
         vx = ut * (vx_n + vx_t1 * dT + vx_t2 * dT * dT + vx_vdd * dv
                    + vx_i * ln(max(iref, 1e-18) / 10e-9));
-        iref = a * exp(ar_x * vx / ut) * (1.0 - exp(-vx / ut)) * md_units * ibias;
+        iref = a * exp(ar_x * vx / ut) * (1.0 - exp(-vx / ut)) * imd;
         vx = ut * (vx_n + vx_t1 * dT + vx_t2 * dT * dT + vx_vdd * dv
                    + vx_i * ln(max(iref, 1e-18) / 10e-9));
-        iref = a * exp(ar_x * vx / ut) * (1.0 - exp(-vx / ut)) * md_units * ibias;
+        iref = a * exp(ar_x * vx / ut) * (1.0 - exp(-vx / ut)) * imd;
 
         // copy to the bank
         iin = iref * kc0 * (1.0 + kc_t1 * dT + kc_t2 * dT * dT) * exp(kc_vdd * dv);

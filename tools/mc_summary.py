@@ -171,7 +171,7 @@ table = breakdown.table
 def render(summary, stamp, elapsed):
     count = summary["count"]
     changes = ", ".join(stamp["changed"]) if stamp["changed"] else "none"
-    corner = summary.get("corner", "tt")
+    corner = summary["corner"]
     title = f"Mismatch run at {corner}"
     lines = [title, "=" * len(title), ""]
     lines += [
