@@ -286,6 +286,19 @@ Testbenches
    * - Failure
      - Cause
      - Fix
+   * - After the mismatch resize the tempco testbench read 1440 ppm/C at
+       ss_cold, falling from 10.26 nA at 0 C to 9.27 nA at 70 C.
+     - At ss, 70 C, 1.6 V the resized circuit takes 2.8 ms to start, so the
+       average from 3.5 to 4 ms still read the start-up's tail (1.2% low at
+       4 ms, 7.5% at 3 ms). Run for 8 ms the point reads 10.25 nA.
+     - The iout, tempco, line and power testbenches and the model's
+       transistor points average 5.5 to 6 ms after power-up, 0.07% from the
+       settled value at that point. The slow start there is pending.
+   * - The datasheet's supply-step plot refused the step testbench's
+       waveform, whose time column repeated near 1.1 ms.
+     - The waveform was written with six digits, too few for the short time
+       steps at a supply edge.
+     - Twelve digits, as in the start-up testbench.
    * - The injector current alternated between +110 and -110 pA from one
        time step to the next after settling in the startup testbench, and a
        settled output current of the bank moved by 1.4% between steps in its
@@ -344,6 +357,13 @@ Model
    * - Failure
      - Cause
      - Fix
+   * - With Md fed by two bias units the model read 54% off the transistors
+       at every corner.
+     - The model multiplied the Md to Mref ratio by the bias current, where
+       Md now carries twice it.
+     - A parameter md_units, Md's current over the bias current, fitted from
+       the reference and bias block runs (2.15 at each corner). The model
+       reads 0.48 to 0.50% off.
    * - The first fit of the model read 0.94% off the transistors at tt and
        fell by 0.9 %/V with the supply, where the transistors rise by
        0.4 %/V.

@@ -164,6 +164,11 @@ the 3% row 30% margin. Sampled, the source reads 2.26% over 300 samples at tt
 (`make mc-corners`), against 2.91%, 3.10% and 2.68% before. The 30 fixed seeds
 of the CI row read 2.88%, high in the 13% spread of a 30-sample sigma.
 
+The figures by sensitivity come from tools/mismatch_breakdown.py: after the
+resize from `make mismatch-breakdown` at add2929 (doc/mismatch_breakdown.rst),
+before it from the same tool run on the netlists of eb73758, which repeats the
+page made at 125666f except for the start-up's area (94 um2 then).
+
 | Block | Before, by sensitivity | After | Gate area before (um2) | After (um2) |
 |---|---|---|---|---|
 | oguey_bias | 1.89% | 1.66% | 4,784 | 5,840 |
