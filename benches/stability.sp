@@ -3,13 +3,12 @@ kaobi loop stability from the settled state
 * trapezoidal integration rings on capacitor currents once the time step grows
 .option method=gear
 
-.include spice/ctat_gen.sp
-.include spice/kaobi.sp
+.include benches/kaobi_probed.sp
 
 * the dc value serves the operating point, the ramp the transient
 Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 Vrx vrx 0 dc {vdd} pwl(0 0 10u {vdd})
-Xdut vdd 0 isrc isnk1 isnk2 kaobi
+Xdut vdd 0 isrc isnk1 isnk2 kaobi_probed
 
 * receiver mirror inputs
 Vsrc isrc src 0
@@ -19,10 +18,10 @@ XLsnk1 rx1 rx1 vrx vrx sky130_fd_pr__pfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 
 Vsnk2 rx2 isnk2 0
 XLsnk2 rx2 rx2 vrx vrx sky130_fd_pr__pfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* current half of each loop probe, the series source sits in the block
-Iloop_ctat 0 xdut.xctat.vfb dc 0 ac 0
-Iloop_core 0 xdut.xcore.gate22 dc 0 ac 0
-Iloop_bias 0 xdut.xbias.gate2 dc 0 ac 0
+* current half of each loop probe, the series source sits in kaobi_probed
+Iloop_ctat 0 xdut.vfb dc 0 ac 0
+Iloop_core 0 xdut.g22 dc 0 ac 0
+Iloop_bias 0 xdut.g2 dc 0 ac 0
 
 * seeds the operating point on the running solution with tt values
 * from the iout testbench, checked below against the settled transient
@@ -53,7 +52,7 @@ let id_core = 0
 let rv_bias = 0
 let id_bias = 0
 
-save i(vsrc) v(xdut.pb) v(xdut.vctat) v(xdut.xctat.vfb) v(xdut.xcore.gate21) v(xdut.xcore.gate22) v(xdut.nb) v(xdut.xbias.gate2) i(v.xdut.xctat.vloop) i(v.xdut.xcore.vloop) i(v.xdut.xbias.vloop)
+save i(vsrc) v(xdut.pb) v(xdut.vctat) v(xdut.vfb) v(xdut.g21) v(xdut.g22) v(xdut.nb) v(xdut.g2) i(v.xdut.vloop_ctat) i(v.xdut.vloop_core) i(v.xdut.vloop_bias)
 tran 1u 6m 0 5u
 meas tran src avg i(vsrc) from=5.5m to=6m
 meas tran pb avg v(xdut.pb) from=5.5m to=6m
@@ -81,14 +80,14 @@ end
 * injection alone assumes
 
 * ctat follower, broken at the gate of m18
-alter @v.xdut.xctat.vloop[acmag] = 1
+alter @v.xdut.vloop_ctat[acmag] = 1
 ac dec 20 10 10meg
-let const.rv_ctat = v(xdut.vctat)/v(xdut.xctat.vfb)
+let const.rv_ctat = v(xdut.vctat)/v(xdut.vfb)
 let const.freq = real(frequency)
-alter @v.xdut.xctat.vloop[acmag] = 0
+alter @v.xdut.vloop_ctat[acmag] = 0
 alter @iloop_ctat[acmag] = 1
 ac dec 20 10 10meg
-let const.id_ctat = -i(v.xdut.xctat.vloop)
+let const.id_ctat = -i(v.xdut.vloop_ctat)
 alter @iloop_ctat[acmag] = 0
 setplot const
 let ri = id_ctat/(id_ctat + 1)
@@ -115,13 +114,13 @@ while k < length(mag)
 end
 
 * ptat beta-multiplier, broken between m21 and m22
-alter @v.xdut.xcore.vloop[acmag] = 1
+alter @v.xdut.vloop_core[acmag] = 1
 ac dec 20 10 10meg
-let const.rv_core = v(xdut.xcore.gate21)/v(xdut.xcore.gate22)
-alter @v.xdut.xcore.vloop[acmag] = 0
+let const.rv_core = v(xdut.g21)/v(xdut.g22)
+alter @v.xdut.vloop_core[acmag] = 0
 alter @iloop_core[acmag] = 1
 ac dec 20 10 10meg
-let const.id_core = -i(v.xdut.xcore.vloop)
+let const.id_core = -i(v.xdut.vloop_core)
 alter @iloop_core[acmag] = 0
 setplot const
 let ri = id_core/(id_core + 1)
@@ -138,13 +137,13 @@ if ptat_t0 > 0.1
 end
 
 * oguey beta-multiplier, broken between m1 and m2
-alter @v.xdut.xbias.vloop[acmag] = 1
+alter @v.xdut.vloop_bias[acmag] = 1
 ac dec 20 10 10meg
-let const.rv_bias = v(xdut.nb)/v(xdut.xbias.gate2)
-alter @v.xdut.xbias.vloop[acmag] = 0
+let const.rv_bias = v(xdut.nb)/v(xdut.g2)
+alter @v.xdut.vloop_bias[acmag] = 0
 alter @iloop_bias[acmag] = 1
 ac dec 20 10 10meg
-let const.id_bias = -i(v.xdut.xbias.vloop)
+let const.id_bias = -i(v.xdut.vloop_bias)
 alter @iloop_bias[acmag] = 0
 setplot const
 let ri = id_bias/(id_bias + 1)

@@ -3,8 +3,7 @@ kaobi start-up from a supply ramp, and recovery after supply dips
 * trapezoidal integration rings on capacitor currents once the time step grows
 .option method=gear
 
-.include spice/ctat_gen.sp
-.include spice/kaobi.sp
+.include benches/kaobi_probed.sp
 
 * supply ramp, then dip_count dips to dip_level once the circuit has settled
 * with dip_level at the supply, as here, the run is a plain ramp
@@ -29,7 +28,7 @@ kaobi start-up from a supply ramp, and recovery after supply dips
 Vramp vramp 0 pwl(0 0 {ramp} {vdd})
 Vdip vdd vramp pulse(0 {dip_level - vdd} {dip_at} {dip_fall} {dip_rise} {dip_hold} {dip_period} {dip_count})
 Erx vrx 0 vdd 0 1
-Xdut vdd 0 isrc isnk1 isnk2 kaobi
+Xdut vdd 0 isrc isnk1 isnk2 kaobi_probed
 
 * receiver mirror inputs
 Vsrc isrc src 0
@@ -56,7 +55,7 @@ if t_max < 2u
   let t_max = 2u
 end
 
-save i(vsrc) i(vsnk1) i(vsnk2) i(v.xdut.xstart.vinj) i(v.xdut.xstart.vpush) v(vdd)
+save i(vsrc) i(vsnk1) i(vsnk2) i(v.xdut.vinj) i(v.xdut.vpush) v(vdd)
 tran 1u $&t_stop 0 $&t_max
 
 * final values over the last 0.5 ms
@@ -65,7 +64,7 @@ meas tran snk1 avg i(vsnk1) from=$&t_final to=$&t_stop
 meas tran snk2 avg i(vsnk2) from=$&t_final to=$&t_stop
 
 * the start-up pulls through vinj and pushes through vpush
-let injection = abs(i(v.xdut.xstart.vinj)) + abs(i(v.xdut.xstart.vpush))
+let injection = abs(i(v.xdut.vinj)) + abs(i(v.xdut.vpush))
 meas tran injector avg injection from=$&t_final to=$&t_stop
 
 * last time each output is more than 10% off its final value

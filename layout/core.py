@@ -1,5 +1,6 @@
 import os
 import re
+import subprocess
 from pathlib import Path
 
 import gdstk
@@ -52,6 +53,9 @@ MCON = RULE["ct.1_a"]
 MCON_M1 = RULE["m1.5"]
 VIA = RULE["via.1a_a"]
 VIA_END = max(RULE["via.5a"], RULE["m2.5"])
+VIA2 = RULE["via2.1a_a"]
+VIA3 = RULE["via3.1_a"]
+MIM_SPACE = RULE["capm.2b_a"]
 POLY_END = RULE["magic:poly.8"]
 DIFF_SPACE = RULE["difftap.3"]
 IMPLANT = RULE["magic:psd.5a"]
@@ -151,6 +155,7 @@ class Drawing:
         self.cell = gdstk.Cell(name)
         self.vias = {}
         self.tracks = {}
+        self.mims = []
 
     def rect(self, layer, x0, y0, x1, y1):
         number, datatype = LAYER[layer]
@@ -411,10 +416,77 @@ def place_tracks(d, x, nets, step):
         d.tracks[net] = x + step * index * TRACK_PITCH
 
 
+# mim capacitors from the kit's own generator in magic, one cell a size
+def mim_cell(width, length):
+    name = f"cap_mim_{width}x{length}".replace(".", "p")
+    path = OUT / "mim" / f"{name}.gds"
+    if not path.exists():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        script = path.with_suffix(".tcl")
+        script.write_text(
+            f"load {name} -force\nbox 0 0 0 0\n"
+            f"sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge "
+            f"[sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {{w {width} l {length}}}]\n"
+            f"gds write {path.name}\nquit -noprompt\n")
+        rc = TECH / "magic" / "sky130A.magicrc"
+        run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
+                             cwd=path.parent, capture_output=True, text=True, timeout=300)
+        if run.returncode or not path.exists():
+            raise RuntimeError(f"magic did not write {path}: {run.stdout[-500:]} {run.stderr[-500:]}")
+    cell = gdstk.read_gds(str(path)).cells
+    found = [each for each in cell if each.name == name]
+    if len(found) != 1:
+        raise RuntimeError(f"{path} holds no cell {name}")
+    return found[0]
+
+
+def layer_boxes(cell, layer):
+    number, datatype = LAYER[layer]
+    return [[[round(value * 1000) for value in corner] for corner in polygon.bounding_box()]
+            for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (number, datatype)]
+
+
+# a mim with its plates on the tracks of top and bottom, which must lie left of it,
+# the top's track further out than the bottom's
+# the bottom plate reaches its track on metal3 low down, and the top plate on metal4 high up,
+# down through a metal3 island clear of the bottom plate
+def mim(d, x, y, width, length, top, bottom):
+    cell = mim_cell(width, length)
+    plate = layer_boxes(cell, "met3.drawing")
+    metal4 = layer_boxes(cell, "met4.drawing")
+    if len(plate) != 1 or not metal4:
+        raise RuntimeError(f"{cell.name}: expected one metal3 plate and metal4 on it")
+    (px0, py0), (px1, py1) = plate[0]
+    (tx0, ty0), (tx1, ty1) = max(metal4, key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
+    dx, dy = x - px0, y - py0
+    d.cell.add(gdstk.Reference(cell, (dx / 1000, dy / 1000)))
+    d.mims.append(cell)
+    left = x
+    bottom_x, top_x = d.tracks[bottom], d.tracks[top]
+    pad = 600
+    if not top_x + pad // 2 + MIM_SPACE < bottom_x - pad // 2 and bottom_x + pad // 2 <= left:
+        raise ValueError(f"mim at {x}: the {top} track must lie left of the {bottom} track, both left of it")
+
+    # bottom plate on metal3 to its track
+    yb = y + 1000
+    d.rect("met3.drawing", bottom_x - pad // 2, yb - pad // 2, left + 10, yb + pad // 2)
+    d.square("via2.drawing", bottom_x, yb, VIA2)
+    d.vias.setdefault((bottom, bottom_x), []).append(yb)
+
+    # top plate on metal4 past the bottom plate, then down to its track
+    yt = ty1 + dy - 1000
+    d.rect("met4.drawing", top_x - pad // 2, yt - pad // 2, tx0 + dx + 10, yt + pad // 2)
+    d.square("via3.drawing", top_x, yt, VIA3)
+    d.square("met3.drawing", top_x, yt, pad)
+    d.square("via2.drawing", top_x, yt, VIA2)
+    d.vias.setdefault((top, top_x), []).append(yt)
+    return (px1 - px0 + x, py1 - py0 + y)
+
+
 def write(d):
     OUT.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(d.cell)
+    library.add(d.cell, *d.cell.dependencies(True))
     library.write_gds(OUT / f"{d.cell.name}.gds")
     box = d.cell.bounding_box()
     width, height = box[1][0] - box[0][0], box[1][1] - box[0][1]
@@ -474,6 +546,7 @@ def mirror_bank():
 
     d.finish_tracks({"VDD", "VSS", "IIN", "ISRC", "ISNK1", "ISNK2"})
     write(d)
+    return d
 
 
 def ref_mos():
@@ -538,6 +611,7 @@ def ref_mos():
 
     d.finish_tracks({"VX", "VCTAT", "V1", "VSS"})
     write(d)
+    return d
 
 
 def ctat_pair():
@@ -583,6 +657,7 @@ def ctat_pair():
 
     d.finish_tracks({"VDD", "VSS", "V1", "VFB", "VCTAT", "TAIL", "PCAS", "NCAS"})
     write(d)
+    return d
 
 
 if __name__ == "__main__":

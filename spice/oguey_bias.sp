@@ -1,4 +1,4 @@
-.subckt oguey_bias VDD VSS PB NB PCAS NCAS G
+.subckt oguey_bias VDD VSS PB NB PCAS NCAS G G2
 
 * pfet mirror, three 24/16 segments a side, sized for mismatch
 * every pfet copy on PB uses this unit
@@ -19,18 +19,17 @@ XM1cas NB NCAS n1 VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps
 XM1 n1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * m2, eight units of m1, VS is 65 mV at 27 C
+* its gates come out on G2, which the level above joins to NB; the stability testbench opens
+* the loop there
 XM2cas PB NCAS n2 VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2a n2 gate2 s VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM2b n2 gate2 s VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM2c n2 gate2 s VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM2d n2 gate2 s VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM2e n2 gate2 s VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM2f n2 gate2 s VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM2g n2 gate2 s VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM2h n2 gate2 s VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* loop break for the stability testbench, zero volts in operation
-Vloop gate2 NB 0
+XM2a n2 G2 s VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2b n2 G2 s VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2c n2 G2 s VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2d n2 G2 s VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2e n2 G2 s VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2f n2 G2 s VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2g n2 G2 s VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2h n2 G2 s VSS sky130_fd_pr__nfet_01v8 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * triode stack, 16 segments of W 0.9 set Ibias
 * 1.5 times the gate diode width cancels the active-width corner to first order,
@@ -142,89 +141,4 @@ XMpd10 pd9 PCAS VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=
 * leaves the cascodes off at ss, 0 C, 1.6 V and the loop never starts
 * once running its gate sits at least 0.14 V above its source
 XMsu VSS PB PCAS PCAS sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire loads
-Cw_p1 p1 VSS 2f
-Cw_p2 p2 VSS 2f
-Cw_n1 n1 VSS 2f
-Cw_n2 n2 VSS 2f
-Cw_s s VSS 3f
-Cw_g g VSS 10f
-Cw_f1 f1 VSS 1f
-Cw_nf1 nf1 VSS 1f
-Cw_nf2 nf2 VSS 1f
-Cw_nf3 nf3 VSS 1f
-Cw_nf4 nf4 VSS 2f
-Cw_pf1 pf1 VSS 1f
-Cw_pf2 pf2 VSS 1f
-Cw_pf3 pf3 VSS 1f
-Cw_pf4 pf4 VSS 2f
-
-* stack joints, abutted segments
-Cw_tr1 tr1 VSS 1f
-Cw_tr2 tr2 VSS 1f
-Cw_tr3 tr3 VSS 1f
-Cw_tr4 tr4 VSS 1f
-Cw_tr5 tr5 VSS 1f
-Cw_tr6 tr6 VSS 1f
-Cw_tr7 tr7 VSS 1f
-Cw_tr8 tr8 VSS 1f
-Cw_tr9 tr9 VSS 1f
-Cw_tr10 tr10 VSS 1f
-Cw_tr11 tr11 VSS 1f
-Cw_tr12 tr12 VSS 1f
-Cw_tr13 tr13 VSS 1f
-Cw_tr14 tr14 VSS 1f
-Cw_tr15 tr15 VSS 1f
-Cw_gd1 gd1 VSS 1f
-Cw_gd2 gd2 VSS 1f
-Cw_gd3 gd3 VSS 1f
-Cw_gd4 gd4 VSS 1f
-Cw_gd5 gd5 VSS 1f
-Cw_gd6 gd6 VSS 1f
-Cw_gd7 gd7 VSS 1f
-Cw_gd8 gd8 VSS 1f
-Cw_gd9 gd9 VSS 1f
-Cw_gd10 gd10 VSS 1f
-Cw_gd11 gd11 VSS 1f
-Cw_gd12 gd12 VSS 1f
-Cw_gd13 gd13 VSS 1f
-Cw_gd14 gd14 VSS 1f
-Cw_gd15 gd15 VSS 1f
-Cw_gd16 gd16 VSS 1f
-Cw_gd17 gd17 VSS 1f
-Cw_gd18 gd18 VSS 1f
-Cw_gd19 gd19 VSS 1f
-Cw_gd20 gd20 VSS 1f
-Cw_gd21 gd21 VSS 1f
-Cw_gd22 gd22 VSS 1f
-Cw_gd23 gd23 VSS 1f
-Cw_nd1 nd1 VSS 1f
-Cw_nd2 nd2 VSS 1f
-Cw_nd3 nd3 VSS 1f
-Cw_nd4 nd4 VSS 1f
-Cw_nd5 nd5 VSS 1f
-Cw_nd6 nd6 VSS 1f
-Cw_nd7 nd7 VSS 1f
-Cw_nd8 nd8 VSS 1f
-Cw_nd9 nd9 VSS 1f
-Cw_nd10 nd10 VSS 1f
-Cw_nd11 nd11 VSS 1f
-Cw_nd12 nd12 VSS 1f
-Cw_nd13 nd13 VSS 1f
-Cw_nd14 nd14 VSS 1f
-Cw_nd15 nd15 VSS 1f
-Cw_nd16 nd16 VSS 1f
-Cw_nd17 nd17 VSS 1f
-Cw_nd18 nd18 VSS 1f
-Cw_nd19 nd19 VSS 1f
-Cw_pd1 pd1 VSS 1f
-Cw_pd2 pd2 VSS 1f
-Cw_pd3 pd3 VSS 1f
-Cw_pd4 pd4 VSS 1f
-Cw_pd5 pd5 VSS 1f
-Cw_pd6 pd6 VSS 1f
-Cw_pd7 pd7 VSS 1f
-Cw_pd8 pd8 VSS 1f
-Cw_pd9 pd9 VSS 1f
 .ends

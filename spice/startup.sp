@@ -1,4 +1,4 @@
-.subckt startup VDD VSS PB PC PCAS TG TAIL SENSE
+.subckt startup VDD VSS PB PC PCAS TG TAIL SENSE INJ PUSH
 
 * always-on chain, one pfet and two nfet diodes, 0.69 nA at tt
 * 0.06 nA at ss 0 C 1.6 V and 5.7 nA at ff 70 C 1.95 V; nfets at W 0.5 because
@@ -132,22 +132,25 @@ XMirep2 irep bs VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 
 XMlevc Gc Gc R R sky130_fd_pr__pfet_01v8_lvt W=14 L=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XMirepc Gc bs VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* the pulls return through INJ and the follower draws from PUSH, which the level above joins
+* to VSS and VDD, so that testbenches can read what the start-up pulls and pushes
+
 * clamped pulls on PB and PC, hard while a line sits near VDD and fading below the clamp level
 * lvt in wells of their own on the source, because body effect at a gate line near 0.6 V
 * leaves a standard pfet off at ss 0 C
 XMclb xb G PB PB sky130_fd_pr__pfet_01v8_lvt W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMswb xb kickd inj VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswb xb kickd INJ VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMclc xc Gc PC PC sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMswc xc kickd inj VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMswc xc kickd INJ VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * one unit from PCAS turns the pfet cascodes on before PB is low
-XMpcs xp bs inj VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpcs xp bs INJ VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswp PCAS kickd xp VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * two units from the pair tail pull the load line down sooner
 * more lifts VCTAT while injecting and the peak with it
-XMtb1 xt bs inj VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtb2 xt bs inj VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtb1 xt bs INJ VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtb2 xt bs INJ VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMswt TAIL kickd xt VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * triode gate precharge, a follower from a gate diode replica
@@ -166,78 +169,15 @@ XMgx6 gx5 gx VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=20 ad=0.174 as=0.174 pd=1.7
 
 * follower at a ninth of the replica's width, biased by half a unit pulled from TG
 * the pull also brakes the gate while injecting, and more of it kicks the gate up at release
-XMfol push gg TG VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfol PUSH gg TG VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMtgb1 xg bs tgb VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtgb2 tgb bs inj VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtgb2 tgb bs INJ VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMtgs TG kickd xg VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * a quarter unit more brake keeps the gate below its final value at ff 70 C, where
 * the larger bias lines otherwise leave it high at release and slow to settle
 XMtgb3 xg2 bs tgb2 VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMtgb4 tgb2 bs tgb3 VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMtgb5 tgb3 bs tgb4 VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtgb6 tgb4 bs inj VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtgb6 tgb4 bs INJ VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMtgs2 TG kickd xg2 VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* zero-volt probes so that testbenches can read what the start-up pulls and pushes
-Vinj inj VSS 0
-Vpush VDD push 0
-
-* wire loads
-Cw_kick kick VSS 5f
-Cw_kickb kickb VSS 3f
-Cw_kickd kickd VSS 5f
-Cw_on1 on1 VSS 2f
-Cw_on2 on2 VSS 1f
-Cw_sn sn VSS 3f
-Cw_st st VSS 3f
-Cw_pp pp VSS 5f
-Cw_bs bs VSS 5f
-Cw_r R VSS 2f
-Cw_g G VSS 2f
-Cw_gc Gc VSS 2f
-Cw_gg gg VSS 2f
-Cw_gx gx VSS 2f
-Cw_inj inj VSS 5f
-
-* stack joints, abutted segments
-Cw_loa1 loa1 VSS 1f
-Cw_loa2 loa2 VSS 1f
-Cw_loa3 loa3 VSS 1f
-Cw_lob1 lob1 VSS 1f
-Cw_lob2 lob2 VSS 1f
-Cw_lob3 lob3 VSS 1f
-Cw_cp1 cp1 VSS 1f
-Cw_cp2 cp2 VSS 1f
-Cw_kc kc VSS 1f
-Cw_hi1 hi1 VSS 1f
-Cw_hi2 hi2 VSS 1f
-Cw_irep irep VSS 1f
-Cw_tgb tgb VSS 1f
-Cw_tgb2 tgb2 VSS 1f
-Cw_tgb3 tgb3 VSS 1f
-Cw_tgb4 tgb4 VSS 1f
-Cw_st1 st1 VSS 1f
-Cw_st2 st2 VSS 1f
-Cw_st3 st3 VSS 1f
-Cw_st4 st4 VSS 1f
-Cw_st5 st5 VSS 1f
-Cw_st6 st6 VSS 1f
-Cw_st7 st7 VSS 1f
-Cw_st8 st8 VSS 1f
-Cw_st9 st9 VSS 1f
-Cw_st10 st10 VSS 1f
-Cw_o1 o1 VSS 1f
-Cw_o2 o2 VSS 1f
-Cw_o3 o3 VSS 1f
-Cw_o4 o4 VSS 1f
-Cw_o5 o5 VSS 1f
-Cw_o6 o6 VSS 1f
-Cw_o7 o7 VSS 1f
-Cw_o8 o8 VSS 1f
-Cw_o9 o9 VSS 1f
-Cw_gx1 gx1 VSS 1f
-Cw_gx2 gx2 VSS 1f
-Cw_gx3 gx3 VSS 1f
-Cw_gx4 gx4 VSS 1f
-Cw_gx5 gx5 VSS 1f
 .ends

@@ -7,8 +7,8 @@ KAOBI model block run: VX and the copy to the bank against Mref's current, tempe
 * the bias block gives the cascode biases; a current sink stands for Mref on
 * VX, and a source at the bank's input voltage takes the copy
 Vdd vdd 0 1.8
-Xbias vdd 0 pb nb pcas ncas g oguey_bias
-Xcore vdd 0 pcas ncas pc vx iout sense ptat_core
+Xbias vdd 0 pb nb pcas ncas g nb oguey_bias
+Xcore vdd 0 pcas ncas pc vx iout sense g21 g21 ptat_core
 
 * SENSE into the start-up's sense diode alone, as the start-up has it (Mr);
 * the released injectors pass under 0.1 nA, and with them in a DC sweep the

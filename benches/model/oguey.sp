@@ -5,9 +5,9 @@ KAOBI model block run: Oguey bias current against temperature and supply
 .include @NETLIST@
 
 Vdd vdd 0 1.8
-Xbias vdd 0 pb nb pcas ncas g oguey_bias
+Xbias vdd 0 pb nb pcas ncas g nb oguey_bias
 
-* a PB copy as ctat_gen's Mb1 makes it, two bias units under a PCAS cascode,
+* a PB copy as ctat_bias's Mb1 makes it, two bias units under a PCAS cascode,
 * into a source at Md's gate voltage
 XMc1 sc pb mc1 vdd sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMc2 mc1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58

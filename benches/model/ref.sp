@@ -7,7 +7,7 @@ KAOBI model block run: Md to Mref current ratio against VX, temperature and supp
 
 * the bias block feeds the CTAT generator as in the circuit; VX is held by a source
 Vdd vdd 0 1.8
-Xbias vdd 0 pb nb pcas ncas g oguey_bias
+Xbias vdd 0 pb nb pcas ncas g nb oguey_bias
 Xctat vdd 0 pb nb pcas ncas v1c vctat tail ctat_gen
 Vmd v1c v1 0
 Xref vx vctat v1 0 ref_mos
