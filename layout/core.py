@@ -81,7 +81,7 @@ def nm(value):
 # device sizes from the leaf netlist, so a resized schematic redraws without edits
 class Netlist:
     def __init__(self, cell):
-        self.ports, self.devices = [], {}
+        self.ports, self.devices, self.capacitors = [], {}, {}
         lines = (SPICE / f"{cell}.sp").read_text().splitlines()
         for line in lines:
             fields = line.split()
@@ -89,6 +89,8 @@ class Netlist:
                 continue
             if fields[0].lower() == ".subckt" and fields[1] == cell:
                 self.ports = fields[2:]
+            elif fields[0][0] in "Xx" and "cap_mim" in line:
+                self.add_capacitor(line, fields)
             elif fields[0][0] in "Xx":
                 self.add(line, fields)
             elif fields[0].lower() != ".ends":
@@ -109,6 +111,13 @@ class Netlist:
         self.devices[fields[0][1:]] = {
             "drain": drain, "gate": gate, "source": source, "body": body, "model": fields[5],
             "width": nm(float(params["w"])), "length": nm(float(params["l"]))}
+
+    def add_capacitor(self, line, fields):
+        params = dict(field.lower().partition("=")[::2] for field in fields[4:])
+        if len(fields) < 4 or "w" not in params or "l" not in params or "m" in params:
+            raise ValueError(f"mim line needs W and L and no m: {line}")
+        self.capacitors[fields[0][1:]] = {"top": fields[1], "bottom": fields[2], "model": fields[3],
+                                          "width": float(params["w"]), "length": float(params["l"])}
 
     # the segment below a joint: a net between exactly two alike devices, never a gate or a port
     def below(self, device, net):
@@ -660,7 +669,47 @@ def ctat_pair():
     return d
 
 
+def ctat_bias():
+    netlist = Netlist("ctat_bias")
+    units = [netlist.stack(name) for name in ("Mb1a_1", "Mb1b_1")]
+    copy = netlist.same("Mb1a_1", "Mb1b_1")
+    pcas = netlist.same("Mb1ca", "Mb1cb")
+    tail = netlist.stack("Mtail")
+    if any(unit["drain"] != "sb" or unit["source"] != "VDD" for unit in units):
+        raise ValueError("ctat_bias: both bias units run from VDD to sb")
+    capacitor = netlist.capacitors["Cc"]
+
+    d = Drawing("ctat_bias")
+    span = strip_span(copy["length"], copy["segments"])
+    place_tracks(d, -1500, ["VSS", "TAIL", "NB", "PB", "PCAS", "sb", "V1", "VCTAT"], -1)
+    place_tracks(d, span + 1500, ["VDD"], 1)
+
+    # mim on VCTAT under the devices
+    top, bottom = capacitor["top"], capacitor["bottom"]
+    mim(d, 0, -nm(capacitor["length"]) - 6000, capacitor["width"], capacitor["length"], top, bottom)
+
+    # pair tail
+    y = d.tap_row("VSS", 0, span, 0, "p")
+    row = island_row(d, 0, y + TAP_GAP, tail["width"], tail["length"], [("VSS", "TAIL")], "n", "NB")
+    y = d.tap_row("VSS", 0, span, row["top"] + TAP_GAP, "p")
+
+    # bias units between dummies
+    well_y = y + NWELL_NDIFF + 500
+    make = stacks(d, 0, copy["width"], copy["length"], copy["segments"], "p", "PB")
+    y = strip_array(d, 0, well_y + NWELL_PDIFF, "p", "VDD", span, [("sb", "VDD"), ("sb", "VDD")], make)
+
+    # cascodes into md
+    row = island_row(d, 0, y + TAP_GAP, pcas["width"], pcas["length"], [("sb", "V1"), ("sb", "V1")], "p", "PCAS")
+    y = d.tap_row("VDD", 0, span, row["top"] + TAP_GAP, "n")
+    d.rect("nwell.drawing", -NWELL_PDIFF, well_y, span + NWELL_PDIFF, y + NWELL_PDIFF)
+
+    d.finish_tracks({"VDD", "VSS", "PB", "NB", "PCAS", "V1", "VCTAT", "TAIL"})
+    write(d)
+    return d
+
+
 if __name__ == "__main__":
     mirror_bank()
     ref_mos()
     ctat_pair()
+    ctat_bias()
