@@ -37,7 +37,7 @@ tables: $(VENV)/bin/python
 budget: $(VENV)/bin/python
 	$(VENV)/bin/python tools/budget.py
 
-# drawn core, one GDS a cell in build/gds
+# drawn leaves and the top cell kaobi, one GDS a cell in build/gds, the mim cells from magic
 layout: $(VENV)/bin/python
 	$(VENV)/bin/python layout/core.py
 

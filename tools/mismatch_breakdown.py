@@ -15,11 +15,13 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCK_FILES = ["oguey_bias", "ctat_gen", "ctat_pair", "ref_mos", "ptat_core",
+BLOCK_FILES = ["oguey_bias", "ctat_gen", "ctat_bias", "ctat_pair", "ref_mos", "ptat_core",
                "mirror_bank", "startup", "kaobi"]
-BLOCK_ORDER = ["oguey_bias", "ctat_gen", "ctat_pair", "ref_mos", "ptat_core",
+BLOCK_ORDER = ["oguey_bias", "ctat_gen", "ctat_bias", "ctat_pair", "ref_mos", "ptat_core",
                "mirror_bank", "startup"]
 TOP = "kaobi"
+# blocks split out of another after the first cut; an older commit has no file for them
+LATER_BLOCKS = {"ctat_bias"}
 CORNER = "tt"
 STEP_MV = 1.0
 SETTLE_MS = 12.0
@@ -303,6 +305,10 @@ def export_blocks(revision, folder):
     for name in BLOCK_FILES:
         result = subprocess.run(["git", "show", f"{revision}:spice/{name}.sp"],
                                 cwd=ROOT, capture_output=True, text=True)
+        absent = "but not in" in result.stderr or "does not exist in" in result.stderr
+        if result.returncode != 0 and name in LATER_BLOCKS and absent:
+            (folder / f"{name}.sp").write_text("")
+            continue
         if result.returncode != 0:
             raise BreakdownError(f"git show {revision}:spice/{name}.sp failed: {result.stderr.strip()}")
         (folder / f"{name}.sp").write_text(result.stdout)
@@ -696,8 +702,8 @@ def render(versions, command, made):
                     "Resized area (um2)", "Added area (um2)"], rows)
     lines += [
         "A block's figure is the root sum of the shares of its own transistors, and the total is "
-        "the root sum over every block. ctat_gen holds the pfet copy of Ibias into Md (Mb1), its "
-        "cascode and the pair's tail.", ""]
+        "the root sum over every block. Up to the split into drawn blocks, ctat_gen held the pfet "
+        "copy of Ibias into Md (Mb1), its cascode and the pair's tail, which ctat_bias now holds.", ""]
 
     for version in versions:
         title = f"Largest devices, {version['label'].lower()}"

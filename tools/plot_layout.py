@@ -12,7 +12,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["mirror_bank", "ref_mos", "ctat_pair"]
+CELLS = ["kaobi", "oguey_bias", "ctat_bias", "ctat_pair", "ref_mos", "ptat_core", "mirror_bank", "startup"]
 LYP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 # layers worth seeing at this scale

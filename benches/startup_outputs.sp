@@ -1,0 +1,116 @@
+kaobi start-up from a supply ramp, and recovery after supply dips, read on the outputs alone
+
+* trapezoidal integration rings on capacitor currents once the time step grows
+.option method=gear
+
+.include spice/ctat_gen.sp
+.include spice/kaobi.sp
+
+* supply ramp, then dip_count dips to dip_level once the circuit has settled
+* with dip_level at the supply, as here, the run is a plain ramp
+.param ramp=10u
+.param dip_level={vdd}
+.param dip_at={ramp + 3m}
+.param dip_fall=1u
+.param dip_hold=20u
+.param dip_rise=1u
+.param dip_count=1
+.param dip_period={dip_fall + dip_hold + dip_rise + 100u}
+.csparam vdd={vdd}
+.csparam ramp={ramp}
+.csparam dip_level={dip_level}
+.csparam dip_at={dip_at}
+.csparam dip_fall={dip_fall}
+.csparam dip_hold={dip_hold}
+.csparam dip_rise={dip_rise}
+.csparam dip_count={dip_count}
+.csparam dip_period={dip_period}
+
+Vramp vramp 0 pwl(0 0 {ramp} {vdd})
+Vdip vdd vramp pulse(0 {dip_level - vdd} {dip_at} {dip_fall} {dip_rise} {dip_hold} {dip_period} {dip_count})
+Erx vrx 0 vdd 0 1
+Xdut vdd 0 isrc isnk1 isnk2 kaobi
+
+* receiver mirror inputs
+Vsrc isrc src 0
+XLsrc src src 0 0 sky130_fd_pr__nfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Vsnk1 rx1 isnk1 0
+XLsnk1 rx1 rx1 vrx vrx sky130_fd_pr__pfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Vsnk2 rx2 isnk2 0
+XLsnk2 rx2 rx2 vrx vrx sky130_fd_pr__pfet_01v8 W=5 L=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+.control
+set num_threads=1
+
+* every time is counted from the supply's last return to its full value
+let t_back = ramp
+if dip_level < vdd - 1m
+  let t_back = dip_at + (dip_count - 1)*dip_period + dip_fall + dip_hold + dip_rise
+end
+let t_stop = t_back + 6m
+let t_final = t_stop - 0.5m
+
+* a slow ramp needs no finer time step than a thousandth of its length
+let t_max = t_stop/3000
+if t_max < 2u
+  let t_max = 2u
+end
+
+save i(vsrc) i(vsnk1) i(vsnk2) v(vdd)
+tran 1u $&t_stop 0 $&t_max
+
+* final values over the last 0.5 ms
+meas tran src avg i(vsrc) from=$&t_final to=$&t_stop
+meas tran snk1 avg i(vsnk1) from=$&t_final to=$&t_stop
+meas tran snk2 avg i(vsnk2) from=$&t_final to=$&t_stop
+
+* last time each output is more than 10% off its final value
+* the injector's return is joined to VSS inside the drawn top, so it is not read here
+let t_src = vecmax((abs(i(vsrc) - src) gt 0.1*src)*time)
+let t_snk1 = vecmax((abs(i(vsnk1) - snk1) gt 0.1*snk1)*time)
+let t_snk2 = vecmax((abs(i(vsnk2) - snk2) gt 0.1*snk2)*time)
+
+let t_last = t_src
+if t_snk1 > t_last
+  let t_last = t_snk1
+end
+if t_snk2 > t_last
+  let t_last = t_snk2
+end
+
+* end of the run against 10 nA, not against its own final value
+let err_pct = abs(src*1e9 - 10)*10
+let err_snk1 = abs(snk1*1e9 - 10)*10
+let err_snk2 = abs(snk2*1e9 - 10)*10
+if err_snk1 > err_pct
+  let err_pct = err_snk1
+end
+if err_snk2 > err_pct
+  let err_pct = err_snk2
+end
+
+* a dead or wrong reference is settled too, so every ramp and brown-out point
+* also holds the level: more than 12.5% off 10 nA holds t90 at the end of the run
+if err_pct > 12.5
+  let t_last = t_stop
+end
+
+* zero when already settled at the return
+let t90_ms = (t_last - t_back)*1e3
+if t90_ms < 0
+  let t90_ms = 0
+end
+
+* highest excursion of any output against its final value
+let peak_ratio = vecmax(i(vsrc))/src
+if vecmax(i(vsnk1))/snk1 > peak_ratio
+  let peak_ratio = vecmax(i(vsnk1))/snk1
+end
+if vecmax(i(vsnk2))/snk2 > peak_ratio
+  let peak_ratio = vecmax(i(vsnk2))/snk2
+end
+
+print t90_ms peak_ratio err_pct
+
+.endc
+.end
