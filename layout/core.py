@@ -70,6 +70,8 @@ TAP_GAP = DIFF_SPACE + 30
 SPINE_GAP = PC_PDIFF + 15
 SPINE = LICON + 2 * LICON_POLY_END
 STUB = VIA + 2 * VIA_END
+PARENTS = {"kaobi", "ctat_gen"}
+ROW = ["startup", "oguey_bias", "ctat_bias", "ctat_pair", "ref_mos", "ptat_core", "mirror_bank"]
 TRACK = 400
 TRACK_PITCH = 800
 
@@ -165,6 +167,7 @@ class Drawing:
         self.vias = {}
         self.tracks = {}
         self.mims = []
+        self.pins = {}
 
     def rect(self, layer, x0, y0, x1, y1):
         number, datatype = LAYER[layer]
@@ -203,6 +206,7 @@ class Drawing:
             y0, y1 = min(ys) - TRACK // 2, max(ys) + TRACK // 2
             self.rect("met2.drawing", x - TRACK // 2, y0, x + TRACK // 2, y1)
             if net in ports:
+                self.pins[net] = (x, y0, y1)
                 number, datatype = LAYER["met2.label"]
                 self.cell.add(gdstk.Label(net, (x / 1000, (y0 + y1) / 2000),
                                           layer=number, texttype=datatype))
@@ -708,8 +712,91 @@ def ctat_bias():
     return d
 
 
+# leaf instances under the schematic parents, each port with the net it meets there
+def instances(cell, nets=None):
+    lines = (SPICE / f"{cell}.sp").read_text().splitlines()
+    ports, found = [], []
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0].lower() == ".subckt":
+            ports = fields[2:]
+        elif fields[0][0] in "Xx":
+            found.append((fields[-1], fields[1:-1]))
+    outer = dict(zip(ports, nets or ports))
+    leaves = []
+    for child, connected in found:
+        mapped = [outer.get(net, net) for net in connected]
+        if (SPICE / f"{child}.sp").exists() and child in PARENTS:
+            leaves += instances(child, mapped)
+        else:
+            leaves.append((child, dict(zip(Netlist(child).ports, mapped))))
+    return leaves
+
+
+# the leaves in a row over a channel of metal3 lines, one a net, each leaf's port track
+# carried down on metal2 to its line; outputs go straight to the cell's edge
+def kaobi(leaves):
+    d = Drawing("kaobi")
+    wiring = dict(instances("kaobi"))
+    if sorted(wiring) != sorted(ROW) or sorted(leaves) != sorted(ROW):
+        raise ValueError(f"kaobi: the row needs exactly the leaves {ROW}")
+    outputs = {"ISRC": "up", "ISNK1": "down", "ISNK2": "down"}
+    supplies = ["VSS", "VDD"]
+
+    # leaves side by side, bottoms on one line
+    gap = 3000
+    x, drops = 0, []
+    for name in ROW:
+        leaf = leaves[name]
+        (x0, y0), (x1, y1) = [[nm(value) for value in corner] for corner in leaf.cell.bounding_box()]
+        dx, dy = x - x0, -y0
+        d.cell.add(gdstk.Reference(leaf.cell, (dx / 1000, dy / 1000)))
+        for port, (track_x, bottom, top) in leaf.pins.items():
+            drops.append((wiring[name][port], track_x + dx, bottom + dy, top + dy))
+        x += x1 - x0 + gap
+    right = x - gap
+    height = max(nm(leaf.cell.bounding_box()[1][1] - leaf.cell.bounding_box()[0][1]) for leaf in leaves.values())
+
+    # channel lines, supplies lowest and wider, each from its first drop to its last
+    nets = sorted({net for net, *_ in drops if net not in outputs and net not in supplies})
+    pitch, width, supply_width = 1600, 800, 1600
+    levels, y = {}, -4000
+    for net in nets + supplies:
+        line = supply_width if net in supplies else width
+        levels[net] = y - line // 2
+        y -= line + pitch - width
+    bottom_edge = y - 2000
+    for net, level in levels.items():
+        line = supply_width if net in supplies else width
+        xs = [drop_x for name, drop_x, *_ in drops if name == net]
+        x0 = -2000 if net in supplies else min(xs) - 400
+        d.rect("met3.drawing", x0, level - line // 2, max(xs) + 400, level + line // 2)
+        number, datatype = LAYER["met3.label"]
+        d.cell.add(gdstk.Label(net, (x0 / 1000 + 0.4, level / 1000), layer=number, texttype=datatype))
+
+    # drops onto the lines, outputs to the edge
+    for net, drop_x, bottom, top in drops:
+        if outputs.get(net) == "up":
+            d.rect("met2.drawing", drop_x - TRACK // 2, top - TRACK, drop_x + TRACK // 2, height + 2000)
+            label_y = height + 2000 - 400
+        elif outputs.get(net) == "down":
+            d.rect("met2.drawing", drop_x - TRACK // 2, bottom_edge, drop_x + TRACK // 2, bottom + TRACK)
+            label_y = bottom_edge + 400
+        else:
+            level = levels[net]
+            d.rect("met2.drawing", drop_x - TRACK // 2, level - 300, drop_x + TRACK // 2, bottom + TRACK)
+            d.square("via2.drawing", drop_x, level, VIA2)
+            continue
+        number, datatype = LAYER["met2.label"]
+        d.cell.add(gdstk.Label(net, (drop_x / 1000, label_y / 1000), layer=number, texttype=datatype))
+    d.rect("prBoundary.boundary", -2000, bottom_edge, right + 2000, height + 2000)
+    write(d)
+    return d
+
+
 if __name__ == "__main__":
-    mirror_bank()
-    ref_mos()
-    ctat_pair()
-    ctat_bias()
+    leaves = {"mirror_bank": mirror_bank(), "ref_mos": ref_mos(), "ctat_pair": ctat_pair(),
+              "ctat_bias": ctat_bias()}
+    kaobi(leaves)
