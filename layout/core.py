@@ -407,6 +407,96 @@ def cascode_row(d, x, y, width, length, pairs, kind, gate, outputs):
     return row
 
 
+# single-finger islands, each on a gate line of its own, a dummy island at either end
+# every terminal and gate takes a level of its own to its track, the gate through li over its poly
+def unit_row(d, x, y, width, length, units, kind, gap=600):
+    island = strip_span(length, 1)
+    rows = [d.fingers(x + index * (island + gap), y, width, [length], kind) for index in range(len(units) + 2)]
+    implant = "nsdm.drawing" if kind == "n" else "psdm.drawing"
+    d.rect(implant, x - IMPLANT, y - IMPLANT, rows[-1]["regions"][-1][1] + IMPLANT, y + width + IMPLANT)
+    for end in (rows[0], rows[-1]):
+        dummy(d, end, end["top"] + TAP_GAP + TAP // 2)
+
+    lines = []
+    for row, (left, right, gate) in zip(rows[1:-1], units):
+        for region, net in ((0, left), (1, right)):
+            xc = d.region_x(row, region)
+            d.column(xc, row["y0"], row["y1"])
+            lines.append((net, xc, None))
+        lines.append((gate, (row["regions"][0][1] + row["regions"][1][0]) // 10 * 5, row))
+    step = min(700, (width - 800) // max(1, len(lines) - 1) // 5 * 5)
+    if step < STUB + RULE["m1.2"]:
+        raise ValueError(f"islands of width {width} nm are too narrow for {len(lines)} lines")
+    for index, (net, xc, row) in enumerate(lines):
+        level = y + 400 + step * index
+        if row is not None:
+            d.gate_contact(xc, row["spine"])
+            d.rect("li1.drawing", xc - LI_WIDTH // 2, level - MCON // 2 - LI_END, xc + LI_WIDTH // 2, row["spine"])
+        d.connect(net, xc, level)
+    return rows[0]
+
+
+# ends of a stack folded into strips, each strip joined to the next at alternate ends
+def serpentine(key, count, head, tail, first="left"):
+    other = {"left": "right", "right": "left"}
+    ends, side = [], first
+    for index in range(count):
+        here = {side: head if index == 0 else ("strap", f"{key}{index - 1}")}
+        here[other[side]] = tail if index == count - 1 else ("strap", f"{key}{index}")
+        ends.append((here["left"], here["right"]))
+        side = other[side]
+    return ends
+
+
+# strips between tap rows, each entry with its x, width, length, segments, gate and ends;
+# an end goes ("net", name) to its track, ("strap", key) in metal1 to the other end of that key,
+# or ("tap", None) in li to the tap row above; an entry without a gate is a dummy
+# gate contacts sit on a poly stub left of every strip, so that the straps pass them
+def fold_array(d, y, x0, x1, kind, rail, entries, gate_x, tapped=False):
+    tap = "p" if kind == "n" else "n"
+    if not tapped:
+        y = d.tap_row(rail, x0, x1, y, tap)
+    straps = {}
+    for entry in entries:
+        y += TAP_GAP
+        row = d.fingers(entry["x"], y, entry["width"], [entry["length"]] * entry["segments"], kind)
+        tap_y = row["top"] + TAP_GAP + TAP // 2
+        if entry.get("gate") is None:
+            dummy(d, row, tap_y)
+            y = d.tap_row(rail, x0, x1, row["top"] + TAP_GAP, tap)
+            continue
+
+        mid = (row["y0"] + row["y1"]) // 2
+        for region, (action, value) in zip((0, len(row["regions"]) - 1), entry["ends"]):
+            xc = d.region_x(row, region)
+            d.column(xc, row["y0"], row["y1"])
+            if action == "net":
+                d.connect(value, xc, mid)
+            elif action == "strap":
+                d.square("mcon.drawing", xc, mid, MCON)
+                straps.setdefault(value, []).append((xc, mid))
+            else:
+                d.rect("li1.drawing", xc - LI_WIDTH // 2, mid, xc + LI_WIDTH // 2, tap_y)
+        d.rect("poly.drawing", gate_x - SPINE // 2, row["spine"] - SPINE // 2, entry["x"] + 10,
+               row["spine"] + SPINE // 2)
+        d.gate_contact(gate_x, row["spine"])
+        d.connect(entry["gate"], gate_x, row["spine"])
+        y = d.tap_row(rail, x0, x1, row["top"] + TAP_GAP, tap)
+
+    for key, points in straps.items():
+        if len(points) != 2 or points[0][0] != points[1][0]:
+            raise ValueError(f"strap {key} needs two ends in one column: {points}")
+        (xc, ya), (_, yb) = points
+        d.rect("met1.drawing", xc - STUB // 2, min(ya, yb) - STUB // 2, xc + STUB // 2, max(ya, yb) + STUB // 2)
+    return y
+
+
+# one row, then a tap row over it
+def tapped_row(d, y, x0, x1, kind, rail, draw):
+    row = draw(y + TAP_GAP)
+    return d.tap_row(rail, x0, x1, row["top"] + TAP_GAP, "p" if kind == "n" else "n")
+
+
 def strip_span(length, segments):
     return 2 * END + segments * length + (segments - 1) * JOINT
 
@@ -660,7 +750,138 @@ def ctat_pair():
     return d
 
 
+def oguey_bias():
+    netlist = Netlist("oguey_bias")
+    mirror = ["Mp1", "Mp2", "Mf1"]
+    unit = netlist.same(*[f"{name}_1" for name in mirror])
+    pcas = netlist.same("Mp1c", "Mp2c", "Mfc", "Mnfc")
+    ncas = netlist.same("M1cas", "M2cas", "Mpfc")
+    m2 = netlist.copies("M2a")
+    pair = netlist.same("M1", *m2)
+    triode, diode = netlist.stack("Mt1"), netlist.stack("Mg1")
+    ndiode, pdiode = netlist.stack("Mnd1"), netlist.stack("Mpd1")
+    nfeed, pfeed = netlist.stack("Mnf4"), netlist.stack("Mpf4")
+    startup = netlist.devices["Msu"]
+    if unit["segments"] != len(mirror):
+        raise ValueError("oguey_bias: the PB mirror is a latin square, one segment a row for each of its stacks")
+    if pair["segments"] != 1 or len(m2) != 8:
+        raise ValueError("oguey_bias: M1 is drawn at the centre of eight M2 units in three rows of three")
+    if triode["length"] != diode["length"] or ndiode["length"] != diode["length"]:
+        raise ValueError("oguey_bias: the triode and diode stacks share one folded array and one length")
+    if not startup["model"].endswith("_lvt") or startup["body"] != "PCAS" or startup["source"] != "PCAS":
+        raise ValueError("oguey_bias: Msu is drawn as an lvt pfet in an n-well of its own on PCAS")
+
+    # strips a fold, and the interleave of triode and gate diode
+    fold, pfold = 4, 2
+    pattern = "GTGTGGTGTG"
+    for stack, per in ((triode, fold), (diode, fold), (ndiode, fold), (pdiode, pfold)):
+        if stack["segments"] % per:
+            raise ValueError(f"oguey_bias: {stack['segments']} segments do not fold into strips of {per}")
+    if pattern.count("T") * fold != triode["segments"] or pattern.count("G") * fold != diode["segments"]:
+        raise ValueError(f"oguey_bias: the interleave {pattern} does not hold the triode and gate diode")
+
+    # the netlist spells the triode gate g inside and G as a port
+    ports = {net.lower(): net for net in netlist.ports}
+
+    def terminals(name, *keys):
+        return tuple(ports.get(netlist.devices[name][key].lower(), netlist.devices[name][key]) for key in keys)
+
+    d = Drawing("oguey_bias")
+    gap = 600
+    island = strip_span(unit["length"], 1)
+    span = 5 * island + 4 * gap
+    x0, gate_x = -1000, -600
+    joints = [net for name in mirror for net in (netlist.devices[f"{name}_1"]["source"],
+                                                    netlist.devices[f"{name}_2"]["source"])]
+    drains = [netlist.devices[f"{name}_1"]["drain"] for name in mirror]
+    place_tracks(d, -2500, ["VSS", "VDD", "G", "NCAS", "PCAS", "PB", "NB", "G2", "n1", "n2", pfeed["drain"],
+                            *drains, nfeed["drain"], *joints], -1)
+    place_tracks(d, span + 1500, [triode["drain"]], 1)
+
+    # ncas diode, then gate diode and triode interleaved, dummies at the ends of each
+    def strip(width, segments, gate=None, ends=None, x=0):
+        return {"x": x, "width": width, "length": diode["length"], "segments": segments, "gate": gate, "ends": ends}
+    entries = [strip(ndiode["width"], fold)]
+    for ends in serpentine("nd", ndiode["segments"] // fold, ("net", "NCAS"), ("tap", None)):
+        entries.append(strip(ndiode["width"], fold, "NCAS", ends))
+    entries.append(strip(diode["width"], fold))
+    diode_ends = iter(serpentine("gd", diode["segments"] // fold, ("net", "G"), ("tap", None)))
+    triode_ends = iter(serpentine("tr", triode["segments"] // fold, ("net", triode["drain"]), ("tap", None), "right"))
+    for kind in pattern:
+        if kind == "G":
+            entries.append(strip(diode["width"], fold, "G", next(diode_ends)))
+        else:
+            entries.append(strip(triode["width"], fold, "G", next(triode_ends), x=1000))
+    entries.append(strip(diode["width"], fold))
+    y = fold_array(d, 0, x0, span, "n", "VSS", entries, gate_x)
+
+    # m1 at the centre of the eight m2 units
+    m1 = terminals("M1", "drain", "source", "gate")
+    m2_unit = terminals("M2a", "drain", "source", "gate")
+    for units in ([m2_unit] * 3, [m2_unit, m1, m2_unit], [m2_unit] * 3):
+        y = tapped_row(d, y, x0, span, "n", "VSS", lambda at, units=units: unit_row(
+            d, 0, at, pair["width"], pair["length"], units, "n", gap))
+
+    # pcas feed stack, then the nfet cascodes
+    feed = {"x": 0, "width": pfeed["width"], "length": pfeed["length"], "segments": pfeed["segments"],
+            "gate": pfeed["gate"], "ends": (("net", pfeed["drain"]), ("tap", None))}
+    y = fold_array(d, y, x0, span, "n", "VSS", [feed], gate_x, tapped=True)
+    cascodes = [terminals(name, "source", "drain") for name in ("M1cas", "M2cas", "Mpfc")]
+    y = tapped_row(d, y, x0, span, "n", "VSS", lambda at: island_row(
+        d, 0, at, ncas["width"], ncas["length"], cascodes, "n", "NCAS"))
+
+    # msu, lvt, in an n-well of its own tied to PCAS
+    well_y = y + NWELL_NDIFF + 500
+    su_span = strip_span(startup["length"], 1)
+    y = d.tap_row("PCAS", x0, su_span, well_y + NWELL_PDIFF, "n") + TAP_GAP
+    row = d.fingers(0, y, startup["width"], [startup["length"]], "p")
+    for region, net, level in ((0, startup["drain"], 400), (1, startup["source"], 1100)):
+        xc = d.region_x(row, region)
+        d.column(xc, row["y0"], row["y1"])
+        d.connect(net, xc, y + level)
+    d.gate_contact(d.region_x(row, 0), row["spine"])
+    d.connect(startup["gate"], d.region_x(row, 0), row["spine"])
+    d.rect("lvtn.drawing", -NWELL_PDIFF, row["y0"] - NWELL_PDIFF, su_span + NWELL_PDIFF, row["y1"] + NWELL_PDIFF)
+    d.rect("nwell.drawing", x0 - NWELL_PDIFF, well_y, su_span + NWELL_PDIFF, row["y1"] + NWELL_PDIFF)
+    y = row["top"]
+
+    # pfet cascodes, two a row
+    well_y = max(y + 500, row["y1"] + NWELL_PDIFF + RULE["nwell.2a"])
+    y = d.tap_row("VDD", x0, span, well_y + NWELL_PDIFF, "n")
+    cascodes = [terminals(name, "source", "drain") for name in ("Mp1c", "Mp2c", "Mfc", "Mnfc")]
+    for half in (cascodes[:2], cascodes[2:]):
+        y = tapped_row(d, y, x0, span, "p", "VDD", lambda at, half=half: island_row(
+            d, 0, at, pcas["width"], pcas["length"], half, "p", "PCAS"))
+
+    # ncas feed stack
+    feed = {"x": 0, "width": nfeed["width"], "length": nfeed["length"], "segments": nfeed["segments"],
+            "gate": nfeed["gate"], "ends": (("net", nfeed["drain"]), ("tap", None))}
+    y = fold_array(d, y, x0, span, "p", "VDD", [feed], gate_x, tapped=True)
+
+    # pb mirror as a latin square, one segment of each stack a row and a column
+    for index in range(len(mirror)):
+        pairs = []
+        for column in range(len(mirror)):
+            pairs.append(terminals(f"{mirror[(index + column) % len(mirror)]}_{index + 1}", "drain", "source"))
+        y = tapped_row(d, y, x0, span, "p", "VDD", lambda at, pairs=pairs: island_row(
+            d, 0, at, unit["width"], unit["length"], pairs, "p", unit["gate"], gap))
+
+    # pcas diode, folded
+    entries = [{"x": 0, "width": pdiode["width"], "length": pdiode["length"], "segments": pfold}]
+    for ends in serpentine("pd", pdiode["segments"] // pfold, ("net", "PCAS"), ("tap", None)):
+        entries.append({"x": 0, "width": pdiode["width"], "length": pdiode["length"], "segments": pfold,
+                        "gate": "PCAS", "ends": ends})
+    entries.append(entries[0])
+    y = fold_array(d, y, x0, span, "p", "VDD", entries, gate_x, tapped=True)
+    d.rect("nwell.drawing", x0 - NWELL_PDIFF, well_y, span + NWELL_PDIFF, y + NWELL_PDIFF)
+
+    d.finish_tracks(set(netlist.ports))
+    write(d)
+    return d
+
+
 if __name__ == "__main__":
     mirror_bank()
     ref_mos()
     ctat_pair()
+    oguey_bias()
