@@ -491,6 +491,35 @@ def fold_array(d, y, x0, x1, kind, rail, entries, gate_x, tapped=False):
     return y
 
 
+# cascodes on islands with a feed stack on a strip to their right, in one row; the feed's drain
+# and gate lines share the levels of the cascode terminals on those nets, so no line is added
+def cascodes_and_feed(d, x, y, cascode, pairs, gate, feed, kind, gap=600):
+    if feed["width"] != cascode["width"]:
+        raise ValueError("a feed stack beside cascode islands needs their width")
+    row = island_row(d, x, y, cascode["width"], cascode["length"], pairs, kind, gate, gap)
+    step = min(700, (cascode["width"] - 800) // max(1, 2 * len(pairs) - 1) // 5 * 5)
+    levels = {net: y + 400 + step * index for index, net in enumerate(net for pair in pairs for net in pair)}
+    island = strip_span(cascode["length"], 1)
+    start = x + (len(pairs) + 2) * island + (len(pairs) + 2) * gap
+    strip = d.fingers(start, y, feed["width"], [feed["length"]] * feed["segments"], kind)
+    implant = "nsdm.drawing" if kind == "n" else "psdm.drawing"
+    d.rect(implant, x - IMPLANT, y - IMPLANT, strip["regions"][-1][1] + IMPLANT, y + feed["width"] + IMPLANT)
+    drain, source = d.region_x(strip, 0), d.region_x(strip, len(strip["regions"]) - 1)
+    d.column(drain, strip["y0"], strip["y1"])
+    d.connect(feed["drain"], drain, levels[feed["drain"]])
+    d.column(source, strip["y0"], strip["y1"])
+    d.rect("li1.drawing", source - LI_WIDTH // 2, (strip["y0"] + strip["y1"]) // 2, source + LI_WIDTH // 2,
+           strip["top"] + TAP_GAP + TAP // 2)
+
+    # gate through li over the first finger, down to the level of its net
+    xg = (strip["regions"][0][1] + strip["regions"][1][0]) // 10 * 5
+    d.gate_contact(xg, strip["spine"])
+    d.rect("li1.drawing", xg - LI_WIDTH // 2, levels[feed["gate"]] - MCON // 2 - LI_END, xg + LI_WIDTH // 2,
+           strip["spine"])
+    d.connect(feed["gate"], xg, levels[feed["gate"]])
+    return row
+
+
 # one row, then a tap row over it
 def tapped_row(d, y, x0, x1, kind, rail, draw):
     row = draw(y + TAP_GAP)
@@ -822,13 +851,10 @@ def oguey_bias():
         y = tapped_row(d, y, x0, span, "n", "VSS", lambda at, units=units: unit_row(
             d, 0, at, pair["width"], pair["length"], units, "n", gap))
 
-    # pcas feed stack, then the nfet cascodes
-    feed = {"x": 0, "width": pfeed["width"], "length": pfeed["length"], "segments": pfeed["segments"],
-            "gate": pfeed["gate"], "ends": (("net", pfeed["drain"]), ("tap", None))}
-    y = fold_array(d, y, x0, span, "n", "VSS", [feed], gate_x, tapped=True)
+    # nfet cascodes, the pcas feed stack beside them
     cascodes = [terminals(name, "source", "drain") for name in ("M1cas", "M2cas", "Mpfc")]
-    y = tapped_row(d, y, x0, span, "n", "VSS", lambda at: island_row(
-        d, 0, at, ncas["width"], ncas["length"], cascodes, "n", "NCAS"))
+    y = tapped_row(d, y, x0, span, "n", "VSS", lambda at: cascodes_and_feed(
+        d, 0, at, ncas, cascodes, "NCAS", pfeed, "n", gap))
 
     # msu, lvt, in an n-well of its own tied to PCAS
     well_y = y + NWELL_NDIFF + 500
@@ -845,18 +871,15 @@ def oguey_bias():
     d.rect("nwell.drawing", x0 - NWELL_PDIFF, well_y, su_span + NWELL_PDIFF, row["y1"] + NWELL_PDIFF)
     y = row["top"]
 
-    # pfet cascodes, two a row
+    # pfet cascodes, two a row, the ncas feed stack beside the second
     well_y = max(y + 500, row["y1"] + NWELL_PDIFF + RULE["nwell.2a"])
     y = d.tap_row("VDD", x0, span, well_y + NWELL_PDIFF, "n")
-    cascodes = [terminals(name, "source", "drain") for name in ("Mp1c", "Mp2c", "Mfc", "Mnfc")]
-    for half in (cascodes[:2], cascodes[2:]):
-        y = tapped_row(d, y, x0, span, "p", "VDD", lambda at, half=half: island_row(
-            d, 0, at, pcas["width"], pcas["length"], half, "p", "PCAS"))
-
-    # ncas feed stack
-    feed = {"x": 0, "width": nfeed["width"], "length": nfeed["length"], "segments": nfeed["segments"],
-            "gate": nfeed["gate"], "ends": (("net", nfeed["drain"]), ("tap", None))}
-    y = fold_array(d, y, x0, span, "p", "VDD", [feed], gate_x, tapped=True)
+    cascodes = [terminals(name, "source", "drain") for name in ("Mp1c", "Mfc")]
+    y = tapped_row(d, y, x0, span, "p", "VDD", lambda at: island_row(
+        d, 0, at, pcas["width"], pcas["length"], cascodes, "p", "PCAS", gap))
+    cascodes = [terminals(name, "source", "drain") for name in ("Mp2c", "Mnfc")]
+    y = tapped_row(d, y, x0, span, "p", "VDD", lambda at: cascodes_and_feed(
+        d, 0, at, pcas, cascodes, "PCAS", nfeed, "p", gap))
 
     # pb mirror as a latin square, one segment of each stack a row and a column
     for index in range(len(mirror)):
