@@ -145,7 +145,8 @@ numbers C1 to C8.
      - The follower's loop break sat inside ctat_pair, which a layout cannot
        hold.
      - blocks LVS and the pm rows on extraction
-     - ctat_pair takes VFB as a port and Vloop sits in ctat_gen.
+     - ctat_pair takes VFB as a port, ctat_gen joins it to VCTAT by a wire,
+       and the stability testbench opens it in its own wiring of the blocks.
      - pm rows on the extracted core; LVS of ctat_pair
    * - C3
      - sf and fs were the worst process corners and no row ran them.
@@ -157,9 +158,10 @@ numbers C1 to C8.
      - The drawn core holds only part of the output variance, and the
        gradients of oguey_bias and ptat_core are bounded by nothing.
      - costs matching on silicon
-     - oguey_bias and ptat_core are to be drawn after the specification is
-       built. Not done yet.
-     - later drawn leaves
+     - oguey_bias and ptat_core are drawn, the Oguey mirror Mp1, Mp2 and Mf1
+       as a 3 by 3 Latin square of segments, M1 at the centre of the eight
+       M2 units, P21 to P23 and M21 against M22 common-centroid.
+     - the drawn leaves and their configurations
    * - C5
      - A supply step of 0.35 V in 1 us lifted every output by about 25%.
      - a receiver's bias jumps when its radio keys up
@@ -239,8 +241,9 @@ numbers C1 to C8.
      - oguey_bias, ptat_core, ctat_gen, startup and the top-level wiring are
        schematics with estimated wire loads.
      - the whole circuit is not verified as drawn
-     - Step 3 of the plan after the specification.
-     - analog configurations of each leaf and of the top; step 3
+     - Every block is drawn by layout/core.py, and the top cell kaobi wires
+       them. signoff/kaobi_top.toml signs off the whole extracted top.
+     - analog configurations of each leaf and of the top
    * - D7
      - The CTAT tail node sits at 2.7 to 3.2 UT, under the 4 UT that R11
        asks for, while the comment beside M17 claims 4 UT.
@@ -279,9 +282,12 @@ numbers C1 to C8.
      - Signing off the drawn top on one layout cannot run the loop-break and
        injector rows.
      - rows that cannot run fail
-     - Step 3 of the plan after the specification. The start-up's probes
-       Vinj and Vpush become pin pairs there.
-     - stability and start-up rows on the extracted leaves; step 3
+     - Each loop break and the start-up's INJ and PUSH are pin pairs, joined
+       by wire in kaobi and ctat_gen and in the drawn top. The stability and
+       start-up testbenches wire the leaves themselves. ctat_bias holds
+       ctat_gen's own devices, so ctat_gen is an unlisted parent.
+     - stability and start-up rows on the extracted leaves; the top's own
+       configuration
 
 Review of the start-up with no dead state
 -----------------------------------------

@@ -29,17 +29,22 @@ slope difference between a short Md and a long Mref of the same flavour.
 
 | Block | Ports | Function |
 |---|---|---|
-| oguey_bias | VDD VSS PB NB PCAS NCAS G | weak-inversion pair with a stacked triode nfet, gate drive, cascode biases; G is the triode gate |
-| ctat_gen | VDD VSS PB NB PCAS NCAS V1 VCTAT TAIL | two copies of Ibias into Md, pair tail, 2.3 pF on VCTAT |
+| oguey_bias | VDD VSS PB NB PCAS NCAS G G2 | weak-inversion pair with a stacked triode nfet, gate drive, cascode biases; G is the triode gate, G2 the gates of M2 |
+| ctat_gen | VDD VSS PB NB PCAS NCAS V1 VCTAT TAIL | ctat_bias and ctat_pair, the follower's loop closed on VCTAT |
+| ctat_bias | VDD VSS PB NB PCAS V1 VCTAT TAIL | two copies of Ibias into Md, pair tail, 2.3 pF on VCTAT |
 | ctat_pair | VDD VSS V1 VFB VCTAT TAIL PCAS NCAS | M17, M18, pfet load M13, M14 and their cascodes |
 | ref_mos | VX VCTAT V1 VSS | Md and Mref |
-| ptat_core | VDD VSS PCAS NCAS PC VX IOUT SENSE | beta-multiplier with Mref as its degeneration, copy to the bank, start-up sense |
+| ptat_core | VDD VSS PCAS NCAS PC VX IOUT SENSE G21 G22 | beta-multiplier with Mref as its degeneration, copy to the bank, start-up sense; G21 and G22 are the gates of M21 and M22 |
 | mirror_bank | VDD VSS IIN ISRC ISNK1 ISNK2 | stacked diodes, cascoded source and sinks |
-| startup | VDD VSS PB PC PCAS TG TAIL SENSE | injects while the sensed Mref current is below its threshold |
+| startup | VDD VSS PB PC PCAS TG TAIL SENSE INJ PUSH | injects while the sensed Mref current is below its threshold; INJ returns its pulls, PUSH feeds its follower |
 | kaobi | VDD VSS ISRC ISNK1 ISNK2 | top level |
 
-Zero-volt sources in oguey_bias, ctat_gen and ptat_core (Vloop) and in
-startup (Vinj, Vpush) are probe points for the testbenches and carry no signal.
+No block holds a source. Each loop is closed by a wire in the level above,
+G2 on NB and G22 on G21 in kaobi, VFB on VCTAT in ctat_gen, and the
+start-up's INJ and PUSH are wired to VSS and VDD there. The stability and
+start-up testbenches wire the blocks themselves (benches/kaobi_probed.sp),
+with a zero-volt source in each loop and on INJ and PUSH, so that they can
+open a loop or read what the start-up pulls.
 
 The start-up injects while the current sensed on the Mref branch is low, from
 any supply history. Its decision node is coupled to VDD by 0.8 pF, so every
@@ -61,9 +66,6 @@ reference and every pull switch off and the injector passes 2 to 5 pA. The
 loops then finish at their own current, and no output rises past 1.93 times
 its final value during start-up. With the chain's copy and the sense copy,
 the start-up draws 1.8 nA at tt when released.
-ctat_pair takes the follower's feedback on VFB, so that the drawn pair holds
-no source and the loop break sits in ctat_gen.
-
 ctat_pair carries the cascodes of its inputs and load, so it takes PCAS and
 NCAS in place of a mirror port, and ptat_core has two ports more than first
 planned: IOUT feeds the bank, and SENSE carries a quarter M22 unit's current
