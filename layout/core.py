@@ -416,6 +416,57 @@ def place_tracks(d, x, nets, step):
         d.tracks[net] = x + step * index * TRACK_PITCH
 
 
+# nets of a series stack from its drain down to its source, joints included
+def chain_nets(netlist, name):
+    device = netlist.devices[name]
+    nets = [device["drain"], device["source"]]
+    while (device := netlist.below(device, nets[-1])) is not None:
+        nets.append(device["source"] if device["drain"] == nets[-1] else device["drain"])
+    return nets
+
+
+def unit_span(units, gap=600):
+    lengths = [units[0][0]] + [length for length, _, _ in units] + [units[-1][0]]
+    counts = [1] + [len(regions) - 1 for _, _, regions in units] + [1]
+    return sum(strip_span(length, count) for length, count in zip(lengths, counts)) + gap * (len(units) + 1)
+
+
+# islands side by side, each on a gate line of its own, a dummy island at either end
+# a unit is (length, gate, nets of its regions left to right), None leaving a joint open
+# every net gets a metal1 level in the diffusion; the first gate net is contacted on the
+# spine and every other one on a level above it, reached by li, so no two gate lines meet
+def unit_row(d, x, y, width, units, kind, gap=600):
+    nets = list(dict.fromkeys(net for _, _, regions in units for net in regions if net))
+    gates = list(dict.fromkeys(gate for _, gate, _ in units))
+    step = min(700, (width - 800) // max(1, len(nets) - 1) // 5 * 5)
+    if step < STUB + RULE["m1.2"]:
+        raise ValueError(f"islands of width {width} nm are too narrow for {len(nets)} terminal lines")
+
+    rows, cursor = [], x
+    for length, _, regions in [(units[0][0], None, [None] * 2)] + units + [(units[-1][0], None, [None] * 2)]:
+        rows.append(d.fingers(cursor, y, width, [length] * (len(regions) - 1), kind))
+        cursor = rows[-1]["regions"][-1][1] + gap
+    implant = "nsdm.drawing" if kind == "n" else "psdm.drawing"
+    d.rect(implant, x - IMPLANT, y - IMPLANT, cursor - gap + IMPLANT, y + width + IMPLANT)
+
+    spine = rows[0]["spine"]
+    levels = {gate: spine + index * 700 for index, gate in enumerate(gates)}
+    top = max(rows[0]["top"], levels[gates[-1]] + STUB // 2)
+    for row, (_, gate, regions) in zip(rows[1:-1], units):
+        for index, net in enumerate(regions):
+            if net is not None:
+                xc = d.region_x(row, index)
+                d.column(xc, row["y0"], row["y1"])
+                d.connect(net, xc, y + 400 + step * nets.index(net))
+        xg = d.region_x(row, 0)
+        d.gate_contact(xg, spine)
+        d.rect("li1.drawing", xg - 115, spine, xg + 115, levels[gate] + MCON // 2 + LI_END)
+        d.connect(gate, xg, levels[gate])
+    for row in (rows[0], rows[-1]):
+        dummy(d, row, top + TAP_GAP + TAP // 2)
+    return {"top": top, "end": cursor - gap}
+
+
 # mim capacitors from the kit's own generator in magic, one cell a size
 def mim_cell(width, length):
     name = f"cap_mim_{width}x{length}".replace(".", "p")
@@ -660,7 +711,85 @@ def ctat_pair():
     return d
 
 
+def ptat_core():
+    netlist = Netlist("ptat_core")
+    mirror = ["P21_1", "P22_1", "P23_1"]
+    pfet = netlist.same(*mirror)
+    pcas = netlist.same("P21c", "P22c", "P23c")
+    ncas = netlist.same("M21cas", "M22cas")
+    units = netlist.copies("M22a")
+    unit = netlist.same(*units, "M21")
+    sense = netlist.stack("Msense1")
+    if pfet["segments"] != 2:
+        raise ValueError("ptat_core: the pfet mirror is drawn as two segments a side on three rows")
+    if unit["segments"] != 1 or len(units) % 2:
+        raise ValueError("ptat_core: the m22 units are drawn as single fingers in pairs either side of m21")
+    if sense["segments"] % 2 or sense["source"] != netlist.devices[units[0]]["source"]:
+        raise ValueError("ptat_core: the sense stack is drawn in two halves onto the m22 source")
+
+    # nets of every device from the netlist
+    device = netlist.devices
+    segments = {name: chain_nets(netlist, name) for name in mirror}
+    vdd, pc = pfet["source"], pfet["gate"]
+    g21, g22 = device["M21"]["gate"], unit["gate"]
+    vx, d22 = unit["source"], unit["drain"]
+    d21, vss = device["M21"]["drain"], device["M21"]["source"]
+    half = sense["segments"] // 2
+    sense_nets = chain_nets(netlist, "Msense1")
+    joint = sense_nets[half]
+
+    d = Drawing("ptat_core")
+    pair = len(units) // 2
+    regions = [vx if index % 2 == 0 else d22 for index in range(pair + 1)]
+    main = [(unit["length"], g22, regions), (unit["length"], g21, [d21, vss]),
+            (unit["length"], g22, regions[::-1])]
+    upper = [(sense["length"], g22, [sense_nets[0]] + [None] * (half - 1) + [joint])]
+    lower = [(sense["length"], g22, [joint] + [None] * (half - 1) + [sense["source"]])]
+    pfet_span = 4 * strip_span(pfet["length"], 1) + 3 * 600
+    cascode_span = 5 * strip_span(pcas["length"], 1) + 4 * 600
+    span = max(pfet_span, unit_span(main), unit_span(upper), cascode_span)
+    place_tracks(d, -1500, [vss, vdd, pc, pcas["gate"], ncas["gate"], g21, g22, sense["drain"],
+                            segments["P21_1"][0], segments["P22_1"][0]], -1)
+    place_tracks(d, span + 1500, [vx, device["P23c"]["drain"], d21, d22, joint, segments["P23_1"][0]]
+                 + [segments[name][1] for name in mirror], 1)
+
+    # m21 between the m22 pairs, the sense stack halves below and above
+    y = d.tap_row(vss, 0, span, 0, "p")
+    for units_row in (lower, main, upper):
+        row = unit_row(d, (span - unit_span(units_row)) // 2 // 5 * 5, y + TAP_GAP, unit["width"]
+                       if units_row is main else sense["width"], units_row, "n")
+        y = d.tap_row(vss, 0, span, row["top"] + TAP_GAP, "p")
+
+    # nfet cascodes
+    cascodes = [(device[name]["drain"], device[name]["source"]) for name in ("M21cas", "M22cas")]
+    x = (span - 4 * strip_span(ncas["length"], 1) - 3 * 600) // 2 // 5 * 5
+    row = island_row(d, x, y + TAP_GAP, ncas["width"], ncas["length"], cascodes, "n", ncas["gate"])
+    y = d.tap_row(vss, 0, span, row["top"] + TAP_GAP, "p")
+
+    # pfet cascodes, 22 between 21 and 23
+    well_y = y + NWELL_NDIFF + 500
+    y = d.tap_row(vdd, 0, span, well_y + NWELL_PDIFF, "n")
+    cascodes = [(device[name]["drain"], device[name]["source"]) for name in ("P21c", "P22c", "P23c")]
+    row = island_row(d, (span - cascode_span) // 2 // 5 * 5, y + TAP_GAP, pcas["width"], pcas["length"],
+                     cascodes, "p", pcas["gate"])
+    y = d.tap_row(vdd, 0, span, row["top"] + TAP_GAP, "n")
+
+    # pfet mirror segments, AB, CC, BA between dummy islands, so 21, 22 and 23 share one centroid
+    first, second = ({name: tuple(nets[index:index + 2]) for name, nets in segments.items()} for index in (0, 1))
+    for pairs in ([first["P21_1"], first["P22_1"]], [first["P23_1"], second["P23_1"]],
+                  [second["P22_1"], second["P21_1"]]):
+        row = island_row(d, (span - pfet_span) // 2 // 5 * 5, y + TAP_GAP, pfet["width"], pfet["length"],
+                         pairs, "p", pc)
+        y = d.tap_row(vdd, 0, span, row["top"] + TAP_GAP, "n")
+    d.rect("nwell.drawing", -NWELL_PDIFF, well_y, span + NWELL_PDIFF, y + NWELL_PDIFF)
+
+    d.finish_tracks(set(netlist.ports))
+    write(d)
+    return d
+
+
 if __name__ == "__main__":
     mirror_bank()
     ref_mos()
     ctat_pair()
+    ptat_core()
