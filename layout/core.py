@@ -660,7 +660,451 @@ def ctat_pair():
     return d
 
 
+# rows of parts for a leaf with many small devices
+# every terminal rises in li to a metal1 level of its own net above or across the diffusion,
+# so parts can sit side by side in one row and any net can reach either bank of tracks
+LEVEL = STUB + RULE["m1.2"]
+PART_GAP = 700
+WELL_SIDE = 800
+WELL_GAP = 1700
+WELL_TAP_GAP = 300
+
+
+# fingers along one strip from the netlist; a name with a count is one of that many parallel pieces
+def part(netlist, drawn, start, *fingers):
+    nets, gates, sizes, models, bodies, names = [start], set(), set(), set(), set(), []
+    for finger in fingers:
+        name, pieces = finger if isinstance(finger, tuple) else (finger, 1)
+        device = netlist.devices[name]
+        if device["drain"] == nets[-1]:
+            nets.append(device["source"])
+        elif device["source"] == nets[-1]:
+            nets.append(device["drain"])
+        else:
+            raise ValueError(f"{name} does not continue the strip from {nets[-1]}")
+        if device["width"] % (5 * pieces):
+            raise ValueError(f"{name} does not split into {pieces} pieces on the grid")
+        gates.add(device["gate"])
+        sizes.add((device["width"] // pieces, device["length"]))
+        models.add(device["model"])
+        bodies.add(device["body"])
+        drawn[name] = drawn.get(name, 0) + 1 / pieces
+        names.append(name)
+    if len(gates) > 1 or len(sizes) > 1 or len(models) > 1 or len(bodies) > 1:
+        raise ValueError(f"{', '.join(names)} differ in gate, size, model or body")
+    model, body = models.pop(), bodies.pop()
+    kind = "n" if "nfet" in model else "p"
+    width, length = sizes.pop()
+
+    # a joint between two fingers of the strip is left bare when nothing else touches it
+    contacted = [True] * len(nets)
+    for index in range(1, len(nets) - 1):
+        net = nets[index]
+        ends = sum((device["drain"] == net) + (device["source"] == net) for device in netlist.devices.values())
+        gated = any(device["gate"] == net for device in netlist.devices.values())
+        contacted[index] = ends != 2 or gated or net in netlist.ports
+    if kind == "n" and body != "VSS":
+        raise ValueError(f"{names[0]} has its body on {body}")
+    return {"kind": kind, "width": width, "length": length, "nets": nets, "contacted": contacted,
+            "gate": gates.pop(), "lvt": "lvt" in model, "well": body if kind == "p" and body != "VDD" else None,
+            "tap": False, "dummy": False, "count": len(fingers)}
+
+
+def dummy_part(netlist, like, count):
+    device = netlist.devices[like]
+    kind = "n" if "nfet" in device["model"] else "p"
+    return {"kind": kind, "width": device["width"], "length": device["length"], "nets": [None] * (count + 1),
+            "contacted": [False] * (count + 1), "gate": None, "lvt": False, "well": None, "tap": False,
+            "dummy": True, "count": count}
+
+
+def part_span(item):
+    tap = TAP + WELL_TAP_GAP if item["tap"] else 0
+    return tap + strip_span(item["length"], item["count"])
+
+
+def part_gap(left, right):
+    if left["well"] and right["well"] and left["well"] != right["well"]:
+        return WELL_GAP
+    if bool(left["well"]) != bool(right["well"]):
+        return WELL_SIDE
+    return PART_GAP
+
+
+# x of every part and the terminals each brings to the row's levels
+def place_row(row):
+    x, previous = 0, None
+    for item in row["parts"]:
+        if previous is not None:
+            x += part_gap(previous, item)
+        item["x"] = x
+        strip = x + (TAP + WELL_TAP_GAP if item["tap"] else 0)
+        item["strip"] = strip
+        centers, fingers, cursor = [], [], strip
+        for index in range(item["count"]):
+            edge = END if index == 0 else JOINT
+            centers.append(cursor + edge // 2)
+            cursor += edge
+            fingers.append(cursor + item["length"] // 2)
+            cursor += item["length"]
+        centers.append(cursor + END // 2)
+        item["centers"], item["fingers"] = centers, fingers
+        x += part_span(item)
+        previous = item
+    row["span"] = x
+    row["terminals"] = []
+    for item in row["parts"]:
+        if item["dummy"]:
+            continue
+        for net, ok, center in zip(item["nets"], item["contacted"], item["centers"]):
+            if ok and net != row["rail"]:
+                row["terminals"].append({"net": net, "x": center, "kind": "region"})
+        row["terminals"].append({"net": item["gate"], "x": None, "kind": "gate", "part": item})
+        if item["tap"]:
+            row["terminals"].append({"net": item["well"], "x": item["x"] + TAP // 2, "kind": "tap"})
+
+
+# one metal1 level a net in each row; nets whose spans do not overlap share a level
+def assign_levels(d, row):
+    spans = {}
+    for terminal in row["terminals"]:
+        spans.setdefault(terminal["net"], []).append(terminal["x"])
+    for net, xs in spans.items():
+        if net in d.tracks:
+            xs.append(d.tracks[net])
+    levels, order = [], sorted(spans, key=lambda net: (min(spans[net]), max(spans[net])))
+    row["level"] = {}
+    for net in order:
+        low, high = min(spans[net]), max(spans[net])
+        for index, ends in enumerate(levels):
+            if all(high + 500 < start or low > stop + 500 for start, stop in ends):
+                ends.append((low, high))
+                row["level"][net] = index
+                break
+        else:
+            levels.append([(low, high)])
+            row["level"][net] = len(levels) - 1
+    row["levels"] = len(levels)
+
+
+def draw_part(d, item, y, tap_above, tap_below, rail):
+    width = item["width"]
+    row = d.fingers(item["strip"], y, width, [item["length"]] * item["count"], item["kind"])
+    item["row"] = row
+    if item["dummy"]:
+        dummy(d, row, tap_above)
+        return
+    for net, ok, center in zip(item["nets"], item["contacted"], item["centers"]):
+        if not ok:
+            continue
+        bottom, _ = d.column(center, y, y + width)
+        if net == rail:
+            d.rect("li1.drawing", center - LI_WIDTH // 2, tap_below, center + LI_WIDTH // 2, bottom)
+    if item["tap"]:
+        x0 = item["x"]
+        d.rect("tap.drawing", x0, y, x0 + TAP, y + width)
+        d.rect("nsdm.drawing", x0 - IMPLANT, y - IMPLANT, item["strip"] - IMPLANT, y + width + IMPLANT)
+        d.column(x0 + TAP // 2, y, y + width)
+
+
+# li from a terminal to its level, an mcon there, and the level's metal1 out to the track
+def wire_levels(d, row, y):
+    base = y + 100
+    spine = {}
+    for item in row["parts"]:
+        if not item["dummy"]:
+            spine[id(item)] = item["row"]["spine"]
+    reach = {}
+    for terminal in row["terminals"]:
+        level = base + LEVEL * row["level"][terminal["net"]]
+        x = terminal["x"]
+        start = spine[id(terminal["part"])] if terminal["kind"] == "gate" else y + row_width(row, terminal) // 2
+        if terminal["kind"] == "gate":
+            d.gate_contact(x, start)
+        d.rect("li1.drawing", x - LI_WIDTH // 2, min(start, level - MCON // 2 - LI_END),
+               x + LI_WIDTH // 2, max(start, level + MCON // 2 + LI_END))
+        d.square("mcon.drawing", x, level, MCON)
+        reach.setdefault((terminal["net"], level), []).append(x)
+    for (net, level), xs in reach.items():
+        left, right = min(xs) - MCON // 2 - MCON_M1, max(xs) + MCON // 2 + MCON_M1
+        if net in d.tracks:
+            track = d.tracks[net]
+            left, right = min(left, track - VIA // 2 - VIA_END), max(right, track + VIA // 2 + VIA_END)
+            d.square("via.drawing", track, level, VIA)
+            d.vias.setdefault((net, track), []).append(level)
+        d.rect("met1.drawing", left, level - STUB // 2, right, level + STUB // 2)
+
+
+def row_width(row, terminal):
+    for item in row["parts"]:
+        if not item["dummy"] and item["strip"] <= terminal["x"] <= item["strip"] + part_span(item) or \
+                item["tap"] and item["x"] <= terminal["x"] <= item["x"] + TAP:
+            return item["width"]
+    raise ValueError(f"no part under the terminal at {terminal['x']}")
+
+
+# nets on more than one row get a track: in the array where two neighbouring rows meet at one x,
+# otherwise in the bank on the side where most of their terminals lie
+def assign_tracks(d, rows, ports, left_first, span):
+    uses = {}
+    for index, row in enumerate(rows):
+        for terminal in row["terminals"]:
+            uses.setdefault(terminal["net"], []).append((index, terminal))
+    left, right, rows_of, banked = list(left_first), [], {}, []
+    for net, found in uses.items():
+        rows_of[net] = (min(index for index, _ in found), max(index for index, _ in found))
+        if net in left_first:
+            continue
+        indices = sorted({index for index, _ in found})
+        if net not in ports and len(indices) == 1:
+            continue
+        xs = [terminal["x"] for _, terminal in found if terminal["x"] is not None]
+        if net not in ports and len(found) == 2 and len(indices) == 2 and indices[1] == indices[0] + 1 \
+                and len(set(xs)) == 1 and len(xs) == 2:
+            d.tracks[net] = xs[0]
+            continue
+        banked.append((sum(xs) / len(xs) if xs else 0, net))
+
+    # the nets furthest right take the right bank, so the two banks are about as wide
+    banked.sort()
+    split = max(0, (len(banked) - len(left_first)) // 2)
+    left += [net for _, net in banked[:split]]
+    right += [net for _, net in banked[split:]]
+    for net in left_first:
+        rows_of.setdefault(net, (0, len(rows)))
+    share_bank(d, -1500, left, -1, rows_of, ports, len(left_first))
+    share_bank(d, span + 1500, right, 1, rows_of, ports, 0)
+
+    # gate contact over the finger nearest the net's track
+    for row in rows:
+        for terminal in row["terminals"]:
+            if terminal["kind"] == "gate":
+                fingers = terminal["part"]["fingers"]
+                track = d.tracks.get(terminal["net"])
+                terminal["x"] = fingers[-1] if track is not None and track > span / 2 else fingers[0]
+
+
+# ports and the first few nets keep a column of their own; other nets share one where their rows differ
+def share_bank(d, x, nets, step, rows_of, ports, fixed):
+    slots = []
+    ordered = nets[:fixed] + sorted(nets[fixed:], key=lambda net: rows_of[net])
+    for index, net in enumerate(ordered):
+        first, last = rows_of[net]
+        for slot in slots:
+            if index >= fixed and net not in ports and slot["shared"] and all(
+                    last < start or first > stop for start, stop in slot["rows"]):
+                slot["rows"].append((first, last))
+                slot["nets"].append(net)
+                break
+        else:
+            slots.append({"rows": [(first, last)], "nets": [net],
+                          "shared": index >= fixed and net not in ports})
+    for index, slot in enumerate(slots):
+        for net in slot["nets"]:
+            d.tracks[net] = x + step * index * TRACK_PITCH
+
+
+# one lvt marker over each run of neighbouring lvt parts
+def lvt_marks(d, row, y):
+    runs, current = [], []
+    for item in row["parts"]:
+        if item["lvt"]:
+            current.append(item)
+        elif current:
+            runs.append(current)
+            current = []
+    if current:
+        runs.append(current)
+    for run in runs:
+        top = max(item["width"] for item in run)
+        d.rect("lvtn.drawing", run[0]["strip"] - NWELL_PDIFF, y - NWELL_PDIFF,
+               run[-1]["strip"] + strip_span(run[-1]["length"], run[-1]["count"]) + NWELL_PDIFF,
+               y + top + NWELL_PDIFF)
+
+
+# one n-well over each run of neighbouring parts on the same body
+def own_wells(d, row, y):
+    runs, previous = [], None
+    for item in row["parts"]:
+        if item["well"]:
+            if previous is not None and previous["well"] == item["well"]:
+                runs[-1].append(item)
+            else:
+                runs.append([item])
+        previous = item
+    for run in runs:
+        top = max(item["width"] for item in run)
+        d.rect("nwell.drawing", run[0]["x"] - NWELL_PDIFF, y - NWELL_PDIFF,
+               run[-1]["strip"] + strip_span(run[-1]["length"], run[-1]["count"]) + NWELL_PDIFF,
+               y + top + NWELL_PDIFF)
+
+
+# rows between full tap rows; returns the top of the last tap row
+def draw_rows(d, rows, y, span):
+    for row in rows:
+        tap_below = y - TAP // 2
+        bottom_gap = TAP_GAP
+        if any(item["well"] for item in row["parts"]):
+            bottom_gap = RULE["psdm.2"] + 2 * IMPLANT
+        row_y = y + bottom_gap
+        top = row_y
+        for item in row["parts"]:
+            top = max(top, row_y + item["width"] + SPINE_GAP + SPINE)
+        last_level = row_y + 100 + LEVEL * max(0, row["levels"] - 1)
+        tap_y = max(top + TAP_GAP, last_level + MCON // 2 + LI_END + LI_WIDTH + 100,
+                    last_level + STUB // 2 + RULE["m1.2"] + 100)
+        tap_y = (tap_y + 4) // 5 * 5
+        for item in row["parts"]:
+            draw_part(d, item, row_y, tap_y + TAP // 2, tap_below, row["rail"])
+        wire_levels(d, row, row_y)
+        lvt_marks(d, row, row_y)
+        own_wells(d, row, row_y)
+        y = full_tap(d, row["rail"], span, tap_y, "p" if row["kind"] == "n" else "n")
+    return y
+
+
+# a tap row with its li over the whole span, for rail ties at the far end
+def full_tap(d, net, span, y, kind):
+    top = d.tap_row(net, 0, span, y, kind)
+    d.rect("li1.drawing", 0, y + TAP // 2 - LI_WIDTH // 2, span, y + TAP // 2 + LI_WIDTH // 2)
+    return top
+
+
+# a netlist that may also hold mim capacitors, top plate first
+class CapNetlist(Netlist):
+    def add(self, line, fields):
+        if len(fields) >= 4 and "cap_mim" in fields[3]:
+            params = dict(field.lower().split("=", 1) for field in fields[4:])
+            if set(params) != {"w", "l"}:
+                raise ValueError(f"mim line needs W and L only: {line}")
+            self.capacitors = getattr(self, "capacitors", {})
+            self.capacitors[fields[0][1:]] = {"top": fields[1], "bottom": fields[2], "model": fields[3],
+                                              "width": float(params["w"]), "length": float(params["l"])}
+        else:
+            super().add(line, fields)
+
+
+def startup():
+    netlist = CapNetlist("startup")
+    drawn = {}
+
+    def strip(start, *fingers):
+        return part(netlist, drawn, start, *fingers)
+
+    def spare(like, count):
+        return dummy_part(netlist, like, count)
+
+    def nrow(*parts):
+        return {"kind": "n", "rail": "VSS", "parts": list(parts)}
+
+    def prow(*parts):
+        return {"kind": "p", "rail": "VDD", "parts": list(parts)}
+
+    # injection reference's long nfet beside the always-on and clamp diodes, then the gate replica
+    # a long stack folds at the row ends, so each fold is one short track between two rows
+    nrows = [
+        nrow(spare("Mo1", 3)),
+        nrow(strip("pp", "Mo1", "Mo2"), strip("on1", "Mcn1")),
+        nrow(strip("o4", "Mo4", "Mo3"), strip("on2", "Mcn2")),
+        nrow(strip("o4", "Mo5", "Mo6"), strip("kick", "Mkc1")),
+        nrow(strip("o8", "Mo8", "Mo7"), strip("kc", "Mkc2")),
+        nrow(strip("o8", "Mo9", "Mo10"), spare("Mo1", 1)),
+        nrow(strip("gx", "Mgx1", "Mgx2", "Mgx3")),
+        nrow(strip("VSS", "Mgx6", "Mgx5", "Mgx4")),
+    ]
+
+    # bs diodes with the unit pulls that copy them, mirrored about the four-unit brake, and the switches
+    nrows.append(nrow(spare("Mbs1", 1), strip("xt", "Mtb1", "Mpcs"),
+                      strip("G", "Mirep1", "Mirep2", "Mbs1", "Mbs2", "Mbs3", "Mbs4"),
+                      strip("xg2", "Mtgb3", "Mtgb4", "Mtgb5", "Mtgb6"),
+                      strip("VSS", "Mbs5", "Mbs6", "Mbs7", "Mbs8", "Mirepc"),
+                      strip("xg", "Mtgb1", "Mtgb2", "Mtb2"), spare("Mbs1", 1),
+                      strip("xb", "Mswb", "Mswc"), strip("PCAS", "Mswp"), strip("TAIL", "Mswt"),
+                      strip("xg", "Mtgs", "Mtgs2")))
+
+    # wide single fingers in one row, since a split would move them to another model bin:
+    # clamp replicas and clamped pulls in wells of their own, the follower and its replica in lvt,
+    # the injection reference's diodes and the inverters
+    wells = [strip("G", "Mlev"), strip("R", "Mlevc"), strip("PB", "Mclb"), strip("PC", "Mclc")]
+    wells[0]["tap"] = wells[2]["tap"] = wells[3]["tap"] = True
+    nrows.append(nrow(*wells, strip("gx", "Mfr"), strip("PUSH", "Mfol"), strip("st", "Md1"), strip("sd", "Md2"),
+                      strip("kickb", "Mi1n"), strip("kickd", "Mi2n"), strip("st", "Mstr")))
+
+    # sense pull-down units round their diode
+    nrows.append(nrow(spare("Mk1", 1), strip("kick", "Mk1", "Mk2", "Mk3"), spare("Mk1", 1)))
+    nrows.append(nrow(spare("Mk1", 1), strip("kick", "Mk4", "Msd"), strip("VSS", "Mk5"), spare("Mk1", 1)))
+    nrows.append(nrow(spare("Mk1", 1), strip("kick", "Mk6", "Mk7", "Mk8"), spare("Mk1", 1)))
+
+    # sense mirror as a cross-coupled quad, reference units round their copies
+    prows = [
+        prow(spare("Mr", 1), strip("SENSE", ("Mr", 2), ("Ms", 2)), spare("Mr", 1)),
+        prow(spare("Mr", 1), strip("sn", ("Ms", 2), ("Mr", 2)), spare("Mr", 1)),
+        prow(spare("Mpp1", 1),
+             strip("VDD", "Mpp1", "Mpp2", "Mpb1", "Mpb2", "Mgr1", "Mgr2", "Mpb3", "Mpb4", "Mpp3", "Mpp4"),
+             spare("Mpp1", 1), strip("R", "Mrep")),
+        prow(spare("Mpp1", 1), strip("VDD", "Mpb5", "Mpb6", "Mpp5", "Mpp6", "Mhi3", "Mhi2", "Mhi1"),
+             strip("gg", "Mgr3"), strip("VDD", "Mpp7", "Mpp8", "Mpb7", "Mpb8"), spare("Mpp1", 1),
+             strip("kickd", "Mi2p")),
+
+        # always-on pull either side of the chain's pfet diodes, with the injection reference's
+        # pfet folded one segment a row beside them and three a row above
+        prow(spare("Mloa1", 3)),
+        prow(strip("kick", "Mloa1", "Mloa2"), strip("st", "Mst1")),
+        prow(strip("VDD", "Mloa4", "Mloa3"), strip("st2", "Mst2")),
+        prow(strip("on1", "Mcp1", "Mcp2"), strip("st2", "Mst3")),
+        prow(strip("on1", "Mcp3", "Mcp4"), strip("st4", "Mst4")),
+        prow(strip("kick", "Mlob1", "Mlob2"), strip("st4", "Mst5")),
+        prow(strip("VDD", "Mlob4", "Mlob3"), strip("st6", "Mst6")),
+        prow(strip("st6", "Mst7"), strip("st7", "Mst8"), strip("st8", "Mst9")),
+        prow(strip("VDD", "Mst11"), strip("st10", "Mst10"), strip("kickb", "Mi1p")),
+        prow(spare("Mloa1", 3)),
+    ]
+
+    missing = [name for name in netlist.devices if abs(drawn.get(name, 0) - 1) > 1e-9]
+    if missing:
+        raise ValueError(f"startup: drawn other than once: {', '.join(missing)}")
+
+    d = Drawing("startup")
+    rows = nrows + prows
+    for row in rows:
+        place_row(row)
+    span = max(row["span"] for row in rows)
+    ports = set(netlist.ports)
+    assign_tracks(d, rows, ports, ["VDD", "VSS", "INJ", "kick"], span)
+    for row in rows:
+        assign_levels(d, row)
+
+    # substrate rows, then the pfet rows in one well
+    y = full_tap(d, "VSS", span, 0, "p")
+    y = draw_rows(d, nrows, y, span)
+    well_y = y + NWELL_NDIFF + 500
+    y = full_tap(d, "VDD", span, well_y + NWELL_PDIFF, "n")
+    y = draw_rows(d, prows, y, span)
+    d.rect("nwell.drawing", -NWELL_PDIFF, well_y, span + NWELL_PDIFF, y + NWELL_PDIFF)
+
+    # kick capacitor over the pfet rows
+    if set(netlist.capacitors) != {"Ck"}:
+        raise ValueError("startup: one mim, Ck, is drawn")
+    cap = netlist.capacitors["Ck"]
+    mim(d, 0, well_y + 2000, cap["width"], cap["length"], cap["top"], cap["bottom"])
+
+    d.finish_tracks(set(ports))
+    extend_ports(d, ports)
+    write(d)
+    return d
+
+
+# port tracks run the full height, so the level above can take them past either edge
+def extend_ports(d, ports):
+    box = d.cell.bounding_box()
+    y0, y1 = nm(box[0][1]), nm(box[1][1])
+    for (net, x) in d.vias:
+        if net in ports:
+            d.rect("met2.drawing", x - TRACK // 2, y0, x + TRACK // 2, y1)
+
+
 if __name__ == "__main__":
     mirror_bank()
     ref_mos()
     ctat_pair()
+    startup()
