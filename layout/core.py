@@ -1192,7 +1192,6 @@ def full_tap(d, net, span, y, kind):
     return top
 
 
-# a netlist that may also hold mim capacitors, top plate first
 def startup():
     netlist = Netlist("startup")
     drawn = {}
