@@ -25,7 +25,7 @@ OUTPUTS = ["isrc", "isnk1", "isnk2"]
 LABELS = {"isrc": "ISRC", "isnk1": "ISNK1", "isnk2": "ISNK2"}
 CIRCUIT_HEADER = ["temp_c", "vdd_v", "isrc", "isnk1", "isnk2", "idd"]
 WAVE_COLUMNS = ["time", "vdd_v", "isrc_a", "isnk1_a", "isnk2_a"]
-CELLS = ["ref_mos", "ctat_pair", "mirror_bank"]
+CELLS = ["kaobi"]
 TEMPS = (0.0, 70.0)
 SUPPLIES = (1.6, 1.95)
 SUPPLY_TEMPS = [0.0, 27.0, 70.0]
@@ -595,9 +595,9 @@ def draw_core_layout(plt, data, path):
     ax.set_ylim(-22, top + 22)
     ax.set_aspect("equal")
     ax.axis("off")
-    ax.set_title(f"Drawn core, to scale: {area:,.0f} um2 of bounding boxes", fontsize=8)
-    bottom = footer(fig, data["commit"], ["layout/core.py (make layout): build/gds/{ref_mos,ctat_pair,mirror_bank}"
-                                          ".gds, drawn with klayout by the layout step"])
+    ax.set_title(f"Drawn top, to scale: {area:,.0f} um2 of bounding box", fontsize=8)
+    bottom = footer(fig, data["commit"], ["layout/core.py (make layout): build/gds/kaobi.gds, drawn with klayout "
+                                          "by the layout step"])
     finish(fig, path, bottom)
 
 

@@ -16,7 +16,8 @@ CELLS = ["kaobi", "oguey_bias", "ctat_bias", "ctat_pair", "ref_mos", "ptat_core"
 LYP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 # layers worth seeing at this scale
-SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)}
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44),
+         (70, 20), (89, 44)}
 
 
 def view_of(gds):

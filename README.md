@@ -189,34 +189,82 @@ L 6 to W/L 30 at L 4 (tail from 2.9 to 4.5 UT at tt), M21, M22 from 4/8 to
 5.6/11.2 and the VCTAT capacitor from 1 to 2.3 pF. Power rose from 195 to
 215 nW at tt, 18 nW of it the second bias unit into Md.
 
-### Drawn core
+### Layout
+
+Every block is drawn by one gdstk script, layout/core.py, which reads each
+device's size and nets from the block's netlist and fails when the two
+disagree. The top cell kaobi places the seven leaves in one row over a
+channel of metal3 lines, one line a net, and carries each leaf's port track
+down on metal2 to its line. The nets and the pins they join come from the
+schematic parents spice/kaobi.sp and spice/ctat_gen.sp, so the top is wired as
+the schematic is. VDD and VSS are the two lowest lines, 1.6 um wide, and
+reach every leaf's supply track. The ports VDD and VSS are labelled at the
+left end of their lines, ISNK1 and ISNK2 at the bottom edge and ISRC at the top
+edge. The internal nets carry labels on their lines, so the testbenches can
+read VX and TAIL on the extracted top.
 
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
-| ref_mos | 36.22 x 92.28 | 3,342 |
+| oguey_bias | 105.70 x 184.04 | 19,454 |
+| ctat_bias | 58.24 x 153.56 | 8,943 |
 | ctat_pair | 63.86 x 139.22 | 8,891 |
+| ref_mos | 36.22 x 92.28 | 3,342 |
+| ptat_core | 101.26 x 97.16 | 9,838 |
 | mirror_bank | 116.30 x 53.77 | 6,253 |
-| drawn core | | 18,486 |
+| startup | 88.42 x 84.94 | 7,511 |
+| leaves, sum | | 64,232 |
+| kaobi | 592.00 x 217.64 | 128,846 |
 
-The areas are the cells' bounding boxes from `make layout`. Each cell is signed
-off in a configuration of its own (signoff/ref_mos.toml, ctat_pair.toml,
-mirror_bank.toml): Magic and KLayout DRC, netgen LVS and one row on the block
-alone. The pictures are doc/layout_ref_mos.png, doc/layout_ctat_pair.png and
-doc/layout_mirror_bank.png, made by `make plots-layout`. oguey_bias, ctat_gen,
-ptat_core and startup are not drawn yet.
+The areas are the cells' bounding boxes from `make layout`. Half of the top's
+box is empty, because the leaves stand in one row under the height of
+oguey_bias. Matched groups are drawn common-centroid with dummies at the ends.
+The Oguey mirror Mp1, Mp2 and Mf1 is a 3 by 3 Latin square of 24/16 segments,
+M1 sits at the centre of the eight M2 units, and the triode stack and the gate
+diode are folded into strips of four segments interleaved in one array.
+P21, P22 and P23 share one centroid over three rows, M21 sits between the
+pairs of M22 units with the sense stack's halves below and above, and the
+start-up's ratioed units are interleaved row by row. The MIM capacitors are
+the kit's own cells from Magic's device generator.
+
+Each leaf is signed off in a configuration of its own (signoff/oguey_bias.toml,
+ctat_bias.toml, ctat_pair.toml, ref_mos.toml, ptat_core.toml, mirror_bank.toml
+and startup.toml): Magic and KLayout DRC, netgen LVS and one row on the block
+alone at tt, ss_cold and ff_hot.
+
+| Configuration | Row | Limit |
+|---|---|---|
+| oguey_bias | Ibias into the two-unit copy that feeds Md | 9.6 to 12.4 nA |
+| ctat_bias | copy into V1 over the bias current | 1.9 to 2.1 |
+| ctat_pair | VCTAT above V1 with the follower closed | 40 to 66 mV |
+| ref_mos | Mref's current at Md's design current | 0.75 to 1.15 of 10 nA |
+| ptat_core | VX with the loop closed | 36.5 to 54.5 mV |
+| mirror_bank | copy error of every output | at most 1% |
+| startup | sense current at which the injector releases | 0.1 to 0.65 nA |
+
+signoff/kaobi_top.toml signs off the whole top as one extracted layout, its
+wiring included: DRC and LVS of kaobi against spice/kaobi.sp and the leaves'
+netlists, and the rows of the specification that need no open loop (function
+at tt, accuracy, tc, line, start-up after a 10 us ramp, recovery from a 20 us
+dip to 0 V read on the outputs alone, source and sink mismatch over the 30
+seeds, and power). A planted slip in the top's wiring, V1 and VCTAT exchanged
+at ref_mos, fails its function row. signoff/kaobi.toml keeps every locked row on
+the extracted leaves, because the stability testbench and the start-up rows
+that read the injector wire the leaves themselves. The pictures are
+doc/layout_kaobi.png and one for each leaf, doc/layout_CELL.png, made by
+`make plots-layout`.
 
 ## Views
 
 | View | State | Run behind it |
 |---|---|---|
 | Specification | every row of the specification locked in signoff/kaobi.limits.toml, the project's own rows in signoff/kaobi.toml; the stretch rows tc_typical and mismatch_stretch are missed | `signoff run signoff/kaobi.toml` |
-| Schematic | seven blocks in spice/, hand-written | |
+| Schematic | seven leaves and the parents ctat_gen and kaobi in spice/, hand-written | |
 | Schematic simulation | the whole circuit with every block from its schematic over 0 to 70 C and 1.6 to 1.95 V at tt, ss_cold and ff_hot, through the model testbench's transistor grid; every other testbench runs on the schematic only while designing (`signoff sim --schematic`), unrecorded | `make datasheet` |
-| Layout | ref_mos, ctat_pair and mirror_bank drawn by layout/core.py; oguey_bias, ctat_gen, ptat_core and startup not drawn | `make layout` |
-| DRC | Magic and KLayout, no error in the three drawn cells | `signoff run` of signoff/ref_mos.toml, ctat_pair.toml and mirror_bank.toml in CI |
-| LVS | netgen, the three drawn cells match their schematics | the same runs |
-| Extraction | Magic, capacitance only, the three drawn cells | the same runs and `signoff run signoff/kaobi.toml` |
-| Extracted simulation | every row at tt, ss_cold and ff_hot with the drawn cells extracted and the others as schematics; every binding row met | `signoff run signoff/kaobi.toml` in CI |
+| Layout | every leaf and the top cell kaobi drawn by layout/core.py | `make layout` |
+| DRC | Magic and KLayout, no error in any leaf or in the top | `signoff run` of every leaf's configuration and of signoff/kaobi_top.toml in CI |
+| LVS | netgen, every leaf matches its netlist and the top matches spice/kaobi.sp | the same runs |
+| Extraction | Magic, capacitance only, every leaf and the whole top | the same runs and `signoff run signoff/kaobi.toml` |
+| Extracted simulation | every row at tt, ss_cold and ff_hot with every leaf extracted and wired by spice/kaobi.sp; the rows that need no open loop also on the whole extracted top with its wiring | `signoff run signoff/kaobi.toml` and `signoff run signoff/kaobi_top.toml` in CI |
 | Model | model/kaobi.va with one parameter card a corner in model/cards; the agreement row met at the three corners | the model testbench in CI, `make model-cards`, `make model-sweeps` |
 | Datasheet | doc/datasheet.rst, its table generated from the sign-off run and its plots from the runs named in their footers | `make datasheet` |
 
