@@ -6,9 +6,11 @@ kaobi supply power, settled after power-up
 .include spice/ctat_gen.sp
 .include spice/kaobi.sp
 
-Vdd vdd 0 pwl(0 0 10u {vdd})
+* powered up by a 1 us ramp, since the extracted circuit crosses a slower ramp's dead
+* region at nanosecond steps; the settled values do not depend on it
+Vdd vdd 0 pwl(0 0 1u {vdd})
 * the receiver supply is kept apart, so the sinks' current is not counted
-Vrx vrx 0 pwl(0 0 10u {vdd})
+Vrx vrx 0 pwl(0 0 1u {vdd})
 Xdut vdd 0 isrc isnk1 isnk2 kaobi
 
 * receiver mirror inputs

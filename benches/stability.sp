@@ -6,8 +6,10 @@ kaobi loop stability from the settled state
 .include benches/kaobi_probed.sp
 
 * the dc value serves the operating point, the ramp the transient
-Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-Vrx vrx 0 dc {vdd} pwl(0 0 10u {vdd})
+* powered up by a 1 us ramp, since the extracted circuit crosses a slower ramp's dead
+* region at nanosecond steps; the settled values do not depend on it
+Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+Vrx vrx 0 dc {vdd} pwl(0 0 1u {vdd})
 Xdut vdd 0 isrc isnk1 isnk2 kaobi_probed
 
 * receiver mirror inputs

@@ -7,8 +7,10 @@ kaobi supply steps of 0.35 V in 1 us, up and down
 .include spice/kaobi.sp
 
 * the receiver shares the stepped rail
-Vdd vdd 0 pwl(0 0 10u {vdd} 4m {vdd} 4.001m {vdd+0.35} 8m {vdd+0.35} 8.001m {vdd} 12m {vdd})
-Vrx vrx 0 pwl(0 0 10u {vdd} 4m {vdd} 4.001m {vdd+0.35} 8m {vdd+0.35} 8.001m {vdd} 12m {vdd})
+* powered up by a 1 us ramp, since the extracted circuit crosses a slower ramp's dead
+* region at nanosecond steps; the settled values do not depend on it
+Vdd vdd 0 pwl(0 0 1u {vdd} 4m {vdd} 4.001m {vdd+0.35} 8m {vdd+0.35} 8.001m {vdd} 12m {vdd})
+Vrx vrx 0 pwl(0 0 1u {vdd} 4m {vdd} 4.001m {vdd+0.35} 8m {vdd+0.35} 8.001m {vdd} 12m {vdd})
 Xdut vdd 0 isrc isnk1 isnk2 kaobi
 
 * receiver mirror inputs
