@@ -346,6 +346,47 @@ Testbenches
      - A final value more than 12.5% off 10 nA holds t90 at the end of the
        run. The planted fault with one sense pull-down unit on VDD reads 6 ms
        on dip_train_recovery.
+   * - With every block extracted, one run of the power testbench took
+       2 min 44 s against 33 s on the schematics, and a whole sign-off run
+       would have taken well over an hour.
+     - While a 10 us supply ramp crosses the region where every device is
+       off, the extracted circuit advances in nanosecond steps: about 4,500
+       of its 6,100 time points lay in the first 5 us.
+     - The iout, tempco, line, power, step and stability testbenches power
+       up by a 1 us ramp, which takes 51 s a run and reads the same power to
+       0.0003%. The start-up testbench keeps the ramps that its rows name.
+   * - The planted start-up and core faults, written as patches of the
+       schematics, no longer changed any simulation once those blocks were
+       drawn.
+     - A drawn leaf is simulated from its extracted layout, so a slip in its
+       netlist alone reaches only LVS.
+     - Each planted fault of a drawn block is a slip in layout/core.py, built
+       by make layout: Mk5's gate on the VDD track, the kick capacitor's
+       bottom plate on VSS, and the second pair of M22 units with its gate
+       line on VSS.
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - In the first extraction of ctat_bias, the drains of its bias units
+       (sb) and VDD were one net.
+     - A stack's right-hand end was joined to a track on the left, so its
+       metal1 line crossed the left-hand end's contact at the same height.
+     - A net on a stack's right-hand end takes a track on the right, as in
+       ctat_pair.
+   * - The top cell is twice the area of its leaves (128,846 against
+       64,232 um2).
+     - The leaves stand in one row over one channel, so the row takes the
+       184 um height of oguey_bias, whose arrays are stacked in one column.
+     - Not mended. A second row over the same channel, or oguey_bias in two
+       columns, would take the top towards the sum of its leaves.
 
 Model
 -----

@@ -63,7 +63,7 @@ def fmt(value):
     return "" if value is None else f"{value:.4g}"
 
 
-def build(top_rows, leaves_rows, specs):
+def build(top_rows, leaves_rows, specs, commit=None):
     lines = [".. list-table::", "   :header-rows: 1", "",
              "   * - Row", "     - Limit", "     - Unit"]
     lines += [f"     - Top, {corner}" for corner in CORNERS]
@@ -77,6 +77,9 @@ def build(top_rows, leaves_rows, specs):
         leaves = [worst(leaves_rows.get(name, []), corner, spec) for corner in CORNERS]
         lines += [f"   * - {name}", f"     - {limit_text(spec)}", f"     - {spec.get('unit', '')}"]
         lines += [f"     - {fmt(value)}" for value in top + leaves]
+    if commit:
+        lines += ["", f"Sources: ``signoff run signoff/kaobi_top.toml`` and ``signoff run signoff/kaobi.toml`` "
+                      f"on the files of commit {commit}."]
     return "\n".join(lines) + "\n"
 
 
@@ -88,7 +91,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         top_specs = {name: spec for name, spec in read_rows_of(TOP_CONFIG).items()}
-        text = build(read_run(args.top), read_run(args.leaves), top_specs)
+        text = build(read_run(args.top), read_run(args.leaves), top_specs,
+                     commit=mc.git_text("rev-parse", "--short", "HEAD"))
     except (SummaryError, ValueError, OSError) as error:
         print(f"top_table: {error}", file=sys.stderr)
         return 1
