@@ -8,6 +8,7 @@ import tomllib
 from pathlib import Path
 
 import mc_summary as mc
+from crossings import limit_text
 from datasheet_table import check_inputs
 from mc_summary import SummaryError
 
@@ -48,15 +49,6 @@ def worst(entries, corner, spec):
     if not values:
         return None
     return min(values) if "min" in spec and "max" not in spec else max(values)
-
-
-def limit_text(spec):
-    parts = []
-    if "min" in spec:
-        parts.append(f"at least {spec['min']:g}")
-    if "max" in spec:
-        parts.append(f"at most {spec['max']:g}")
-    return ", ".join(parts)
 
 
 def fmt(value):
