@@ -114,7 +114,7 @@ def test_a_missing_run_stops_the_script_before_any_plot(tmp_path, capsys):
 
 def test_layout_index_without_a_cell_fails(tmp_path):
     (tmp_path / "cells.json").write_text('{"ctat_pair": {"width_um": 37.62, "height_um": 134.225}}\n')
-    with pytest.raises(ds.DatasheetError, match="no width_um and height_um of ref_mos"):
+    with pytest.raises(ds.DatasheetError, match="no width_um and height_um of kaobi"):
         ds.read_layout(tmp_path)
 
 
