@@ -44,14 +44,14 @@ POINT_ROWS = [
     ("Start-up time to 10%", "after a 50 ms ramp", "startup_ramp", "ms", "ramp=50m"),
     ("Start-up peak against final output", "10 us ramp", "startup_peak", "", "ramp=10u"),
     ("Start-up peak against final output", "1 ms ramp", "startup_peak", "", "ramp=1m"),
-    ("Recovery to 10%, supply dip", "to 0 V for 20 us", "dip_recovery", "ms", "dip_hold=20u dip_level=0"),
-    ("Recovery to 10%, supply dip", "to 0 V for 1 ms", "dip_recovery", "ms", "dip_hold=1m dip_level=0"),
-    ("Recovery to 10%, supply sag", "to 0.6 V for 1 ms", "sag_recovery", "ms", "dip_hold=1m dip_level=0.6"),
-    ("Recovery to 10%, supply sag", "to 0.8 V for 1 ms", "sag_recovery", "ms", "dip_hold=1m dip_level=0.8"),
+    ("Recovery to 10%, supply dip", "to 0 V for 20 us", "dip_recovery", "ms", "dip_hold=20u dip_level=0 ramp=1u"),
+    ("Recovery to 10%, supply dip", "to 0 V for 1 ms", "dip_recovery", "ms", "dip_hold=1m dip_level=0 ramp=1u"),
+    ("Recovery to 10%, supply sag", "to 0.6 V for 1 ms", "sag_recovery", "ms", "dip_hold=1m dip_level=0.6 ramp=1u"),
+    ("Recovery to 10%, supply sag", "to 0.8 V for 1 ms", "sag_recovery", "ms", "dip_hold=1m dip_level=0.8 ramp=1u"),
     ("Recovery to 10%, slow supply sag", "to 0.6 V in 1 ms and back in 1 ms", "slow_sag_recovery", "ms",
-     "dip_fall=1m dip_hold=1u dip_level=0.6 dip_rise=1m"),
+     "dip_fall=1m dip_hold=1u dip_level=0.6 dip_rise=1m ramp=1u"),
     ("Recovery to 10%, dip train", "ten dips to 0 V of 5 us, one every 50 us", "dip_train_recovery", "ms",
-     "dip_count=10 dip_hold=5u dip_level=0 dip_period=50u"),
+     "dip_count=10 dip_hold=5u dip_level=0 dip_period=50u ramp=1u"),
 ]
 
 # figures of the model testbench: label, conditions, figure, unit, the row that holds it
