@@ -354,7 +354,10 @@ Testbenches
        of its 6,100 time points lay in the first 5 us.
      - The iout, tempco, line, power, step and stability testbenches power
        up by a 1 us ramp, which takes 51 s a run and reads the same power to
-       0.0003%. The start-up testbench keeps the ramps that its rows name.
+       0.0003%. The brown-out rows apply their dips 3 ms after a 1 us ramp,
+       and the start-up rows keep the ramps that they name. The planted M22
+       fault is caught by ptat_core's own row, a 6 ms run of the core, in
+       place of the model testbench's block runs at every corner.
    * - The planted start-up and core faults, written as patches of the
        schematics, no longer changed any simulation once those blocks were
        drawn.
