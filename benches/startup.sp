@@ -56,7 +56,17 @@ if t_max < 2u
 end
 
 save i(vsrc) i(vsnk1) i(vsnk2) i(v.xdut.vinj) i(v.xdut.vpush) v(vdd)
-tran 1u $&t_stop 0 $&t_max
+* the first step follows the ramp, a thousandth of it within 10 ns and 1 us, since the
+* extracted circuit stalls in picosecond steps where every device is off when a fast
+* ramp starts with a long step or a slow one with a short step
+let t_step = ramp/1000
+if t_step < 10n
+  let t_step = 10n
+end
+if t_step > 1u
+  let t_step = 1u
+end
+tran $&t_step $&t_stop 0 $&t_max
 
 * final values over the last 0.5 ms
 meas tran src avg i(vsrc) from=$&t_final to=$&t_stop

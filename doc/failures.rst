@@ -347,17 +347,33 @@ Testbenches
        run. The planted fault with one sense pull-down unit on VDD reads 6 ms
        on dip_train_recovery.
    * - With every block extracted, one run of the power testbench took
-       2 min 44 s against 33 s on the schematics, and a whole sign-off run
-       would have taken well over an hour.
-     - While a 10 us supply ramp crosses the region where every device is
-       off, the extracted circuit advances in nanosecond steps: about 4,500
-       of its 6,100 time points lay in the first 5 us.
-     - The iout, tempco, line, power, step and stability testbenches power
-       up by a 1 us ramp, which takes 51 s a run and reads the same power to
-       0.0003%. The brown-out rows apply their dips 3 ms after a 1 us ramp,
-       and the start-up rows keep the ramps that they name. The planted M22
-       fault is caught by ptat_core's own row, a 6 ms run of the core, in
-       place of the model testbench's block runs at every corner.
+       2 min 44 s against 33 s on the schematics, and a 10 us ramp of the
+       start-up testbench 271 s at ff_hot.
+     - While a 10 us ramp crosses the region where every device is off, a
+       first time step of 1 us is cut again and again, and about 4,500 of
+       the run's 6,100 time points lay in its first 5 us.
+     - The start-up testbenches take a first step of a thousandth of the
+       ramp, within 10 ns and 1 us, and the iout, tempco, line, power, step
+       and stability testbenches power up by a 1 us ramp. The brown-out
+       rows apply their dips 3 ms after a 1 us ramp; the start-up rows keep
+       the ramps that they name. A 10 us ramp at ff_hot takes 100 s with the
+       same t90 to 0.1%, and the power testbench 51 s with the same power to
+       0.0003%. The planted M22 fault is caught by ptat_core's own row, a
+       6 ms run of the core, in place of the model testbench's block runs at
+       every corner.
+   * - Slow ramps of the start-up testbench stall for minutes on the
+       extracted circuit: near 70 mV of a 50 ms ramp at tt the joints of the
+       start-up's off stack Mo1 to Mo10 chattered at 1e8 V/s and the step
+       fell to 2 ps, and a 10 ms ramp at ff_hot took about 6 minutes.
+     - The joints between the fingers of a long off stack are bare
+       diffusions of 0.07 um2 a side with no wire capacitance, so their
+       voltage is set by the junctions' gmin of 1e-12 S alone while the
+       stack is off. A gmin of 1e-14 S cured the 50 ms ramp at tt but not
+       the 10 ms ramp at ff_hot, and slowed the model testbench's DC sweeps
+       past 30 minutes a corner. That gmin also moves the outputs by about
+       55 pA, 0.55% at tt.
+     - Not mended. The default gmin is kept, and the start-up rows run their
+       slow ramps as they are.
    * - The planted start-up and core faults, written as patches of the
        schematics, no longer changed any simulation once those blocks were
        drawn.
