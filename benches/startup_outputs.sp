@@ -67,6 +67,12 @@ end
 if t_step > 1u
   let t_step = 1u
 end
+* a ramp of 20 ms or more runs with gmin at 1e-14 S, since at the default 1e-12 S the bare
+* joints of the start-up's off stacks chatter near 70 mV and the run stalls for over
+* half an hour at tt; that gmin lifts the outputs by about 0.5%, far inside the level check
+if ramp > 20m
+  option gmin=1e-14
+end
 tran $&t_step $&t_stop 0 $&t_max
 
 * final values over the last 0.5 ms
