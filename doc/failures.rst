@@ -361,19 +361,23 @@ Testbenches
        0.0003%. The planted M22 fault is caught by ptat_core's own row, a
        6 ms run of the core, in place of the model testbench's block runs at
        every corner.
-   * - Slow ramps of the start-up testbench stall for minutes on the
-       extracted circuit: near 70 mV of a 50 ms ramp at tt the joints of the
-       start-up's off stack Mo1 to Mo10 chattered at 1e8 V/s and the step
-       fell to 2 ps, and a 10 ms ramp at ff_hot took about 6 minutes.
-     - The joints between the fingers of a long off stack are bare
+   * - Slow ramps of the start-up testbench stalled on the extracted
+       circuit: the 50 ms ramp at tt did not finish in 30 minutes, and the
+       10 ms ramp at ff_hot took 2 to 6 minutes.
+     - Near 70 mV of a slow ramp the joints of the start-up's off stack Mo1
+       to Mo10 chattered at 1e8 V/s and the step fell to 2 ps. They are bare
        diffusions of 0.07 um2 a side with no wire capacitance, so their
-       voltage is set by the junctions' gmin of 1e-12 S alone while the
-       stack is off. A gmin of 1e-14 S cured the 50 ms ramp at tt but not
-       the 10 ms ramp at ff_hot, and slowed the model testbench's DC sweeps
-       past 30 minutes a corner. That gmin also moves the outputs by about
-       55 pA, 0.55% at tt.
-     - Not mended. The default gmin is kept, and the start-up rows run their
-       slow ramps as they are.
+       voltage is set by the junctions' gmin of 1e-12 S while the stack is
+       off. Tried on the stalled runs: a gmin of 1e-14 S everywhere (cures
+       the 50 ms ramp at tt, stalls the 10 ms ramp at ff_hot and slows the
+       model testbench's DC sweeps past 30 minutes a corner), first steps of
+       10 ns and 1 us, maximum steps of 5 and 2 us, rshunt of 1e13 to
+       1e15 ohm, vntol of 3 and 10 uV, reltol of 1e-4, pivrel, KLU,
+       trapezoidal integration and maxord 2. That gmin also moves the
+       outputs by about 55 pA, 0.55% at tt.
+     - A ramp of 20 ms or more runs with gmin at 1e-14 S, which takes the
+       50 ms ramp at tt to about a minute; every other run keeps the
+       default.
    * - The planted start-up and core faults, written as patches of the
        schematics, no longer changed any simulation once those blocks were
        drawn.
