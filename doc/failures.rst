@@ -378,6 +378,17 @@ Testbenches
      - A ramp of 20 ms or more runs with gmin at 1e-14 S, which takes the
        50 ms ramp at tt to about a minute; every other run keeps the
        default.
+   * - With every leaf extracted, the slow sag (0.6 V in 1 ms and back in
+       1 ms) left the outputs at 3.6% of 10 nA 6 ms after the return at
+       ss_cold, with the injector released at 1.9 pA, and took 4.5 ms to
+       recover at tt; at ff_hot it recovered in 1.2 ms. With three leaves
+       extracted the same row read 0.88, 0.88 and 1.00 ms.
+     - Not found yet. After a slow sag the loops are left to recover alone
+       above the injection threshold, and the drawn blocks add 20 to 110 fF
+       a net on PB, NB, PCAS and PC and change the start-up's sense and
+       always-on units' layout. The default gmin of 1e-12 S, which moves
+       the outputs by 55 pA, may also hold a near-dead loop.
+     - Not mended; slow_sag_recovery is missed on the extracted leaves.
    * - The planted start-up and core faults, written as patches of the
        schematics, no longer changed any simulation once those blocks were
        drawn.
