@@ -383,11 +383,11 @@ Testbenches
        ss_cold, with the injector released at 1.9 pA, and took 4.5 ms to
        recover at tt; at ff_hot it recovered in 1.2 ms. With three leaves
        extracted the same row read 0.88, 0.88 and 1.00 ms.
-     - Not found yet. After a slow sag the loops are left to recover alone
-       above the injection threshold, and the drawn blocks add 20 to 110 fF
-       a net on PB, NB, PCAS and PC and change the start-up's sense and
-       always-on units' layout. The default gmin of 1e-12 S, which moves
-       the outputs by 55 pA, may also hold a near-dead loop.
+     - Not found yet, but it lies in the drawn start-up: with any other leaf
+       extracted alone the row reads 0.86 to 0.87 ms at ss_cold, and with the
+       start-up extracted alone the outputs stay dead. Mr and Ms drawn as two
+       halves each read 0.90 ms on the schematic, so the halves alone are
+       not the cause, and a gmin of 1e-14 S gives the same 4.52 ms at tt.
      - Not mended; slow_sag_recovery is missed on the extracted leaves.
    * - The planted start-up and core faults, written as patches of the
        schematics, no longer changed any simulation once those blocks were
