@@ -15,7 +15,6 @@ from mc_summary import SummaryError
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 TOP_CONFIG = ROOT / "signoff" / "kaobi_top.toml"
-LEAVES_CONFIG = ROOT / "signoff" / "kaobi.toml"
 
 
 def read_rows_of(config):
@@ -82,8 +81,7 @@ def main(argv=None):
     parser.add_argument("out", type=Path)
     args = parser.parse_args(argv)
     try:
-        top_specs = {name: spec for name, spec in read_rows_of(TOP_CONFIG).items()}
-        text = build(read_run(args.top), read_run(args.leaves), top_specs,
+        text = build(read_run(args.top), read_run(args.leaves), read_rows_of(TOP_CONFIG),
                      commit=mc.git_text("rev-parse", "--short", "HEAD"))
     except (SummaryError, ValueError, OSError) as error:
         print(f"top_table: {error}", file=sys.stderr)
