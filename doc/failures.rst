@@ -383,12 +383,22 @@ Testbenches
        ss_cold, with the injector released at 1.9 pA, and took 4.5 ms to
        recover at tt; at ff_hot it recovered in 1.2 ms. With three leaves
        extracted the same row read 0.88, 0.88 and 1.00 ms.
-     - Not found yet, but it lies in the drawn start-up: with any other leaf
-       extracted alone the row reads 0.86 to 0.87 ms at ss_cold, and with the
-       start-up extracted alone the outputs stay dead. Mr and Ms drawn as two
-       halves each read 0.90 ms on the schematic, so the halves alone are
-       not the cause, and a gmin of 1e-14 S gives the same 4.52 ms at tt.
-     - Not mended; slow_sag_recovery is missed on the extracted leaves.
+     - The kick capacitor of 0.8 pF had almost no margin over the sense
+       pull-down during a 1 ms return. On the schematic kick crossed the
+       inverter when the supply was back at 1.3 V; with the drawn start-up
+       it peaked at 0.43 V, just under the inverter, and never injected, and
+       the loops were left at a few percent, where the sense holds kick low
+       and the bias loop's slow mode takes many milliseconds. Taking the
+       extracted capacitance off the sense lines alone (about 45 fF on sn,
+       against some 600 fF of gate, and 40 fF on SENSE) brought the row back
+       to 1.0 ms, and so did the kick capacitor at 1.15 pF, while 1.0 pF
+       still failed (signoff sim probes of the slow sag at ss_cold with the
+       extracted netlist edited, one change at a time).
+     - The kick capacitor is 28 x 28 um, 1.6 pF, over the start-up's pfet
+       rows in the same leaf area. The slow sag reads 0.87, 1.00 and 1.22 ms
+       at tt, ss_cold and ff_hot; the larger capacitor takes longer to
+       discharge at release, and the start-up after a 10 us ramp reads 1.58,
+       1.76 and 1.79 ms against 1.47, 1.63 and 1.68 ms before.
    * - The planted start-up and core faults, written as patches of the
        schematics, no longer changed any simulation once those blocks were
        drawn.

@@ -43,8 +43,10 @@ XMk7 kick sn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=
 XMk8 kick sn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * kick follows a returning supply, so every dip ends in injection
-* 0.8 pF outweighs the sense pull-down for a 1 ms return
-XCk kick VDD sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+* 1.6 pF outweighs the sense pull-down for a 1 ms return with the drawn parasitics: after a
+* sag to 0.6 V at ss 0 C, the loops' partial recovery holds kick below the inverter at 1.0 pF
+* and lets it through at 1.15 pF, so 1.6 pF keeps a third in hand; it lies over the pfet rows
+XCk kick VDD sky130_fd_pr__cap_mim_m3_1 W=28 L=28
 
 * kick clamp, two long diodes
 * kick rests near 1.1 V while injecting, so the sense discharges the capacitor over about half the

@@ -11,8 +11,8 @@ KAOBI model bench: the whole transistor circuit at each point of the comparison 
 
 * each point starts from power-up, as the iout bench does
 .param vsup = 1.8
-Vdd vdd 0 pwl(0 0 10u {vsup})
-Vrx vrx 0 pwl(0 0 10u {vsup})
+Vdd vdd 0 pwl(0 0 1u {vsup})
+Vrx vrx 0 pwl(0 0 1u {vsup})
 Xdut vdd 0 isrc isnk1 isnk2 kaobi
 
 * receiver mirror inputs

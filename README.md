@@ -47,7 +47,7 @@ with a zero-volt source in each loop and on INJ and PUSH, so that they can
 open a loop or read what the start-up pulls.
 
 The start-up injects while the current sensed on the Mref branch is low, from
-any supply history. Its decision node is coupled to VDD by 0.8 pF, so every
+any supply history. Its decision node is coupled to VDD by 1.6 pF, so every
 return of the supply begins with injection, and an always-on chain of three
 diodes (0.69 nA at tt, 0.06 nA at ss, 0 C, 1.6 V and 5.7 nA at ff, 70 C,
 1.95 V) pulls the node the same way, through a copy at half its current.
