@@ -399,6 +399,14 @@ Testbenches
        at tt, ss_cold and ff_hot; the larger capacitor takes longer to
        discharge at release, and the start-up after a 10 us ramp reads 1.58,
        1.76 and 1.79 ms against 1.47, 1.63 and 1.68 ms before.
+   * - With every leaf extracted, the model testbench ran past its
+       30 minutes at each corner in CI.
+     - Its transistor points still powered up by a 10 us ramp, whose dead
+       region the extracted circuit crosses at nanosecond steps, as the
+       other settled testbenches did before.
+     - Its transistor points power up by a 1 us ramp like the iout
+       testbench: about 55 s a point and 18 minutes a corner at tt, in a
+       signoff sim run at tt.
    * - The planted start-up and core faults, written as patches of the
        schematics, no longer changed any simulation once those blocks were
        drawn.
