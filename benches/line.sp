@@ -6,10 +6,13 @@ kaobi line sensitivity over 1.6 to 1.95 V
 .include spice/ctat_gen.sp
 .include spice/kaobi.sp
 
-* powered up by a 1 us ramp, since the extracted circuit crosses a slower ramp's dead
-* region at nanosecond steps; the settled values do not depend on it
-Vdd vdd 0 pwl(0 0 1u {vdd})
-Vrx vrx 0 pwl(0 0 1u {vdd})
+* the transient starts from the operating point at the full supply, since a settled value
+* does not depend on the path to it and power-up is the startup testbench's own; after a
+* 1 us ramp instead, the outputs of the extracted top read within 0.03% of these at 5.5 to
+* 6 ms, and 0.06% at ss, 70 C, 1.6 V, where the ramp's run has not quite settled by then;
+* each run takes a tenth of the time
+Vdd vdd 0 {vdd}
+Vrx vrx 0 {vdd}
 Xdut vdd 0 isrc isnk1 isnk2 kaobi
 
 * receiver mirror inputs

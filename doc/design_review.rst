@@ -316,7 +316,9 @@ S1 to S5 of that review, apart from the S1 of the plan review above.
        sense pull-down unit's gate on VDD, so the start-up never injects and
        the reference stays at a few pA with the injector released.
      - startup_ramp, dip_recovery, sag_recovery, slow_sag_recovery,
-       dip_train_recovery; the planted fault, caught by dip_train_recovery
+       dip_train_recovery; the planted fault, caught by the start-up's own
+       release row (signoff/startup.toml), since the whole circuit with the
+       start-up dead crawls for ten minutes a run
    * - S2
      - The three-times copy read 2.04 ms at ff_hot, and the circuit took 1.38
        to 1.51 ms, with the outputs near zero for 0.3 to 0.5 ms and an

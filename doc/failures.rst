@@ -406,7 +406,28 @@ Testbenches
        other settled testbenches did before.
      - Its transistor points power up by a 1 us ramp like the iout
        testbench: about 55 s a point and 18 minutes a corner at tt, in a
-       signoff sim run at tt.
+       signoff sim run at tt. They now start from the operating point (see
+       the next entry).
+   * - The clean-clone CI of every configuration took 66 minutes, past its
+       hour.
+     - Each settled run of the whole circuit spent about three quarters of
+       its time in the start-up after its 1 us ramp, at about 25 Newton
+       iterations a time point (one run of the extracted top at tt: 42,339
+       iterations in its first millisecond against 2,000 in the five after);
+       the Oguey's gate-diode stack joints spike while its gate line rises.
+       The two planted start-up faults left the whole circuit dead after a
+       dip, and each run of it at tt crawled for ten minutes.
+     - The iout, tempco, line and power testbenches and the model's
+       transistor points start from the operating point at the full supply
+       and still run 6 ms: over the top's 120 points of iout, tempco and line
+       the outputs read within 0.03% of a 1 us ramp's, and 0.06% at ss,
+       70 C, 1.6 V, where the ramp's run had not quite settled at 6 ms; tc
+       moves by at most 4.7 ppm/C. A run takes a tenth of the time. ngspice runs with KLU in the
+       whole-circuit configurations. Both start-up faults are caught on the
+       start-up alone in its own configuration: Mk5's gate on VDD by the
+       release row, and the kick capacitor on VSS by a new row that holds a
+       return of the supply to injection with the sense at a dead loop's
+       leftover.
    * - The planted start-up and core faults, written as patches of the
        schematics, no longer changed any simulation once those blocks were
        drawn.

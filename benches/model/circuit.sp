@@ -9,10 +9,10 @@ KAOBI model bench: the whole transistor circuit at each point of the comparison 
 .include @ROOT@/spice/ctat_gen.sp
 .include @ROOT@/spice/kaobi.sp
 
-* each point starts from power-up, as the iout bench does
+* each point starts from the operating point at its supply, as the iout bench does
 .param vsup = 1.8
-Vdd vdd 0 pwl(0 0 1u {vsup})
-Vrx vrx 0 pwl(0 0 1u {vsup})
+Vdd vdd 0 {vsup}
+Vrx vrx 0 {vsup}
 Xdut vdd 0 isrc isnk1 isnk2 kaobi
 
 * receiver mirror inputs

@@ -229,7 +229,12 @@ the kit's own cells from Magic's device generator.
 Each leaf is signed off in a configuration of its own (signoff/oguey_bias.toml,
 ctat_bias.toml, ctat_pair.toml, ref_mos.toml, ptat_core.toml, mirror_bank.toml
 and startup.toml): Magic and KLayout DRC, netgen LVS and one row on the block
-alone at tt, ss_cold and ff_hot.
+alone at tt, ss_cold and ff_hot, two for the start-up. The planted layout
+slips of the drawn blocks are caught there: the second pair of M22 units with
+its gate on VSS by ptat_core's row, the bank's pfet diode joint wired to the
+source stack's joint track by mirror_bank's copy row, and in the start-up a
+sense pull-down unit with its gate on VDD by the release row and the kick
+capacitor's bottom plate on VSS by the return row.
 
 | Configuration | Row | Limit |
 |---|---|---|
@@ -240,6 +245,7 @@ alone at tt, ss_cold and ff_hot.
 | ptat_core | VX with the loop closed | 36.5 to 54.5 mV |
 | mirror_bank | copy error of every output | at most 1% |
 | startup | sense current at which the injector releases | 0.1 to 0.65 nA |
+| startup | pull through INJ after a return of the supply from 0.6 V in 1 ms, the sense at a dead loop's 0.05 nA | at least 1 nA |
 
 signoff/kaobi_top.toml signs off the whole top as one extracted layout, its
 wiring included: DRC and LVS of kaobi against spice/kaobi.sp and the leaves'
