@@ -74,51 +74,57 @@ from the Mref branch into the start-up's sense mirror.
 ## Results
 
 Every figure below comes from one `signoff run signoff/kaobi.toml` (SIGNOFF
-PASS) on the testbenches, netlists and configuration of commit f667df5, with
-ref_mos, ctat_pair and mirror_bank simulated from their extracted layouts (Magic, capacitance only) and the other blocks from their
-schematics (junction areas and estimated wire loads). The typical corner is tt,
-1.8 V, 27 C. The worst case is taken over tt, ss_cold (ss, 1.6 V, 0 C) and
-ff_hot (ff, 1.95 V, 70 C). Rows marked as the project's own are not in the
+PASS), run by the clean-clone CI of commit b9d8ea5, with every block simulated
+from its own extracted layout (Magic, capacitance only) and wired by
+spice/kaobi.sp; the whole top extracted as one layout reads the same to 0.01%
+in accuracy (doc/datasheet.rst, "Whole circuit as drawn"). The typical corner
+is tt, 1.8 V, 27 C. The worst case is taken over tt, ss_cold (ss, 1.6 V, 0 C)
+and ff_hot (ff, 1.95 V, 70 C). Rows marked as the project's own are not in the
 specification. Start-up and brown-out times are counted from the supply's last
 return to its full value, include the injector's release below 100 pA, and run
 to the end of the run when the final value is more than 12.5% off 10 nA.
+Settled figures start from the operating point at the full supply; start-up
+and brown-out figures from a supply ramp.
 
 | Figure | Limit | tt | Worst | Where |
 |---|---|---|---|---|
-| Worst output against 10 nA at 27 C, 1.8 V | 2% | 0.83% | | |
-| Worst output against 10 nA, 0/27/70 C and 1.6/1.8/1.95 V | 12.5% | 2.14% | 4.28% | ss_cold, 0 C, 1.95 V |
+| Worst output against 10 nA at 27 C, 1.8 V | 2% | 0.82% | | |
+| Worst output against 10 nA, 0/27/70 C and 1.6/1.8/1.95 V | 12.5% | 2.12% | 4.27% | ss_cold, 0 C, 1.95 V |
 | Output after power-up against 10 nA | 12.5% | 0.83% | 4.10% | ss_cold |
-| Box temperature coefficient, 0 to 70 C | 500 ppm/C | 222 ppm/C | 354 ppm/C | ss_cold |
+| Box temperature coefficient, 0 to 70 C | 500 ppm/C | 222 ppm/C | 352 ppm/C | ss_cold |
 | Box temperature coefficient at tt (stretch) | 150 ppm/C | 222 ppm/C | | unmet, stretch |
-| Source sigma/mu, 30 samples | 3% | 2.88% | | |
-| Source sigma/mu, 30 samples (stretch) | 1.5% | 2.88% | | unmet, stretch |
-| Sink-to-sink sigma, 30 samples | 1% | 0.60% | | |
-| Line sensitivity, 1.6 to 1.95 V | 1 %/V | 0.47 %/V | 0.52 %/V | ss_cold |
-| Start-up t90 after a 10 us ramp | 2 ms | 1.45 ms | 1.64 ms | ff_hot |
-| Injector release after a 10 us ramp (own) | 2 ms | 0.89 ms | 1.07 ms | ss_cold |
-| Start-up after a 1 us, 1 ms, 10 ms and 50 ms ramp (own) | 2 ms | 1.45 ms | 1.64 ms | ff_hot, 1 us |
-| Highest output during start-up against its final value, 10 us and 1 ms ramps (own) | 3 | 1.92 | 1.93 | ss_cold, 10 us |
-| Recovery after dips to 0 V of 20 us and 1 ms (own) | 2 ms | 1.21 ms | 1.48 ms | ff_hot, 1 ms |
-| Recovery after sags to 0.6 V and 0.8 V for 1 ms (own) | 2 ms | 1.00 ms | 1.11 ms | ff_hot, 0.6 V |
-| Recovery after a sag to 0.6 V in 1 ms and back in 1 ms (own) | 2 ms | 0.88 ms | 1.00 ms | ff_hot |
-| Recovery after ten dips to 0 V of 5 us, 50 us apart (own) | 2 ms | 0.98 ms | 1.23 ms | ff_hot |
-| Start-up after a 10 us ramp over 30 mismatch samples at ff_hot, worst sample (own) | 2 ms | | 1.73 ms | ff_hot, sample 8 |
-| Excursion after a 0.35 V step up in 1 us (own) | 10% | 6.99% | 7.36% | ss_cold |
-| Excursion after a 0.35 V step down in 1 us (own) | 10% | 7.22% | 7.66% | ss_cold |
-| Back within 1% after the step up (own) | 1 ms | 0.40 ms | 0.43 ms | ss_cold |
-| Back within 1% after the step down (own) | 1 ms | 0.41 ms | 0.43 ms | ss_cold |
+| Source sigma/mu, 30 samples | 3% | 2.67% | | |
+| Source sigma/mu, 30 samples (stretch) | 1.5% | 2.67% | | unmet, stretch |
+| Sink-to-sink sigma, 30 samples | 1% | 0.55% | | |
+| Line sensitivity, 1.6 to 1.95 V | 1 %/V | 0.45 %/V | 0.50 %/V | ss_cold |
+| Start-up t90 after a 10 us ramp | 2 ms | 1.58 ms | 1.79 ms | ff_hot |
+| Injector release after a 10 us ramp (own) | 2 ms | 1.00 ms | 1.24 ms | ss_cold |
+| Start-up after a 1 us, 1 ms, 10 ms and 50 ms ramp (own) | 2 ms | 1.58 ms | 1.79 ms | ff_hot, 1 us |
+| Highest output during start-up against its final value, 10 us and 1 ms ramps (own) | 3 | 1.93 | 1.94 | ss_cold, 10 us |
+| Recovery after dips to 0 V of 20 us and 1 ms (own) | 2 ms | 1.34 ms | 1.64 ms | ff_hot, 1 ms |
+| Recovery after sags to 0.6 V and 0.8 V for 1 ms (own) | 2 ms | 1.16 ms | 1.46 ms | ff_hot, 0.6 V |
+| Recovery after a sag to 0.6 V in 1 ms and back in 1 ms (own) | 2 ms | 0.87 ms | 1.22 ms | ff_hot |
+| Recovery after ten dips to 0 V of 5 us, 50 us apart (own) | 2 ms | 1.12 ms | 1.47 ms | ff_hot |
+| Start-up after a 10 us ramp over 30 mismatch samples at ff_hot, worst sample (own) | 2 ms | | 1.88 ms | ff_hot, sample 16 |
+| Excursion after a 0.35 V step up in 1 us (own) | 10% | 6.98% | 7.41% | ss_cold |
+| Excursion after a 0.35 V step down in 1 us (own) | 10% | 7.27% | 7.71% | ss_cold |
+| Back within 1% after the step up (own) | 1 ms | 0.42 ms | 0.44 ms | ss_cold |
+| Back within 1% after the step down (own) | 1 ms | 0.42 ms | 0.44 ms | ss_cold |
 | CTAT pair tail above VSS (own) | at least 4 UT | 4.45 UT | 4.21 UT | ff_hot |
 | Supply power | 250 nW at tt | 215 nW | | |
-| Verilog-A model against the transistors, 0 to 70 C, 1.6 to 1.95 V | 3% | 0.48% | 0.50% | ss_cold |
-| Model output against 10 nA at 27 C (own) | 12.5% | 0.48% | 2.08% | ss_cold |
-| Model box temperature coefficient, 0 to 70 C (own) | 500 ppm/C | 238 ppm/C | 346 ppm/C | ss_cold |
+| Verilog-A model against the transistors, 0 to 70 C, 1.6 to 1.95 V | 3% | 0.47% | 0.47% | ss_cold |
+| Model output against 10 nA at 27 C (own) | 12.5% | 0.48% | 2.07% | ss_cold |
+| Model box temperature coefficient, 0 to 70 C (own) | 500 ppm/C | 241 ppm/C | 349 ppm/C | ss_cold |
 | CTAT follower phase margin | 45 deg | 65.4 deg | 64.0 deg | ss_cold |
 | Oguey and PTAT loops, phase margin | 45 deg | 180 deg | | by convention, see below |
 
 The pair tail reads 115 mV at tt, 110 mV at ss_cold and 125 mV at ff_hot, from
-the iout testbench. Every settled figure is the average of 5.5 to 6 ms after
-power-up: at ss, 70 C, 1.6 V, inside the tempco sweep of ss_cold, the circuit
-takes 2.8 ms to start (see signoff/pending), and at 4 ms it still read 1.2% low.
+the iout testbench. Every settled figure is the average of 5.5 to 6 ms of a
+run that starts from the operating point at the full supply; started by a 1 us
+ramp instead, the outputs of the extracted top read within 0.03% of these, and
+0.06% at ss, 70 C, 1.6 V, inside the tempco sweep of ss_cold, where the circuit
+takes 2.8 ms to start (see signoff/pending) and a 6 ms run has not quite
+settled.
 
 A t90 of zero after the 10 ms and 50 ms ramps means every output is already within 10%
 of its final value, and the injector released, when the ramp ends.
@@ -131,9 +137,9 @@ low frequency, T(0), and its peak magnitude:
 | Loop | tt T(0) / peak | ss_cold T(0) / peak | ff_hot T(0) / peak |
 |---|---|---|---|
 | Oguey bias | 0.544 / 0.544 | 0.543 / 0.543 | 0.542 / 0.542 |
-| PTAT core | 0.247 / 0.296 | 0.247 / 0.300 | 0.246 / 0.291 |
+| PTAT core | 0.247 / 0.295 | 0.247 / 0.299 | 0.246 / 0.290 |
 
-The CTAT follower's T(0) is 129 at tt, 122 at ss_cold and 104 at ff_hot. The
+The CTAT follower's T(0) is 128 at tt, 121 at ss_cold and 104 at ff_hot. The
 pair's shorter channel, 4 um against 6 um before the resize, lowers its output
 resistance, so T(0) fell from 390 at tt; the follower's static error is folded
 into the trim of Mref's length.
