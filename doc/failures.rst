@@ -428,6 +428,16 @@ Testbenches
        release row, and the kick capacitor on VSS by a new row that holds a
        return of the supply to injection with the sense at a dead loop's
        leftover.
+   * - The model's Oguey block run still copied PB with two 20/20 units
+       under one cascode, while ctat_bias copies it with two units of three
+       24/16 segments under two cascodes since the mismatch resize, and
+       md_units (Md's current over the copy) read 2.149 to absorb the
+       difference.
+     - The block run was not updated with the resize.
+     - It copies PB exactly as ctat_bias does; md_units reads 1.000 at each
+       corner and the model reads 0.32, 0.34 and 0.29% off the transistors
+       at tt, ss_cold and ff_hot, against 0.47% before (signoff sim runs of
+       the model testbench at the three corners).
    * - The planted start-up and core faults, written as patches of the
        schematics, no longer changed any simulation once those blocks were
        drawn.

@@ -7,11 +7,16 @@ KAOBI model block run: Oguey bias current against temperature and supply
 Vdd vdd 0 1.8
 Xbias vdd 0 pb nb pcas ncas g nb oguey_bias
 
-* a PB copy as ctat_bias's Mb1 makes it, two bias units under a PCAS cascode,
-* into a source at Md's gate voltage
-XMc1 sc pb mc1 vdd sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMc2 mc1 pb vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMcc d pcas sc vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* a PB copy as ctat_bias's Mb1 makes it, two bias units of three 24/16 segments under
+* two PCAS cascodes, into a source at Md's gate voltage
+XMca_1 sc pb mca_1 vdd sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMca_2 mca_1 pb mca_2 vdd sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMca_3 mca_2 pb vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMcb_1 sc pb mcb_1 vdd sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMcb_2 mcb_1 pb mcb_2 vdd sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMcb_3 mcb_2 pb vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMcca d pcas sc vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMccb d pcas sc vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vmd d 0 0.45
 
 * one picoamp out of PB leaves the loop no operating point at zero current,
