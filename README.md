@@ -74,7 +74,7 @@ from the Mref branch into the start-up's sense mirror.
 ## Results
 
 Every figure below comes from one `signoff run signoff/kaobi.toml` (SIGNOFF
-PASS), run by the clean-clone CI of commit b9d8ea5, with every block simulated
+PASS), run by the clean-clone CI of commit ea38b3f, with every block simulated
 from its own extracted layout (Magic, capacitance only) and wired by
 spice/kaobi.sp; the whole top extracted as one layout reads the same to 0.01%
 in accuracy (doc/datasheet.rst, "Whole circuit as drawn"). The typical corner
@@ -112,9 +112,9 @@ and brown-out figures from a supply ramp.
 | Back within 1% after the step down (own) | 1 ms | 0.42 ms | 0.44 ms | ss_cold |
 | CTAT pair tail above VSS (own) | at least 4 UT | 4.45 UT | 4.21 UT | ff_hot |
 | Supply power | 250 nW at tt | 215 nW | | |
-| Verilog-A model against the transistors, 0 to 70 C, 1.6 to 1.95 V | 3% | 0.47% | 0.47% | ss_cold |
-| Model output against 10 nA at 27 C (own) | 12.5% | 0.48% | 2.07% | ss_cold |
-| Model box temperature coefficient, 0 to 70 C (own) | 500 ppm/C | 241 ppm/C | 349 ppm/C | ss_cold |
+| Verilog-A model against the transistors, 0 to 70 C, 1.6 to 1.95 V | 3% | 0.32% | 0.34% | ss_cold |
+| Model output against 10 nA at 27 C (own) | 12.5% | 0.73% | 2.33% | ss_cold |
+| Model box temperature coefficient, 0 to 70 C (own) | 500 ppm/C | 238 ppm/C | 352 ppm/C | ss_cold |
 | CTAT follower phase margin | 45 deg | 65.4 deg | 64.0 deg | ss_cold |
 | Oguey and PTAT loops, phase margin | 45 deg | 180 deg | | by convention, see below |
 
