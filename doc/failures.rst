@@ -438,6 +438,19 @@ Testbenches
        corner and the model reads 0.32, 0.34 and 0.29% off the transistors
        at tt, ss_cold and ff_hot, against 0.47% before (signoff sim runs of
        the model testbench at the three corners).
+   * - The first start-up return testbench let the kick capacitor on VSS
+       read met at tt (126 nA of pull after the return).
+     - Its sense rose over the whole 2 ms before the sag, so a start-up could
+       still be injecting from power-up when the sag came, and the pull
+       after the return was that injection's.
+     - The sense reaches its settled 0.69 nA in the first millisecond, the
+       sag comes at 3 ms, and a pull above 100 pA just before the sag makes
+       the row read none. It reads 49.1, 70.5 and 82.4 nA at tt, ss_cold and
+       ff_hot; the kick capacitor on VSS reads 0.017 and 0.013 nA at tt and
+       ss_cold (at ff_hot the always-on pull alone still injects), Mk5 on VDD
+       0.013 to 0.018 nA at every corner, and the kick capacitor at 0.8 and
+       1.15 pF 0.014 nA at ss_cold (signoff sim runs of the testbench, the
+       faults built on copies).
    * - The planted start-up and core faults, written as patches of the
        schematics, no longer changed any simulation once those blocks were
        drawn.
