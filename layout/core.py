@@ -1208,15 +1208,20 @@ def startup():
     def prow(*parts):
         return {"kind": "p", "rail": "VDD", "parts": list(parts)}
 
-    # injection reference's long nfet beside the always-on and clamp diodes, then the gate replica
+    # injection reference's long nfet three segments a row, then the always-on and clamp diodes and
+    # the gate replica
     # a long stack folds at the row ends, so each fold is one short track between two rows
     nrows = [
         nrow(spare("Mo1", 3)),
-        nrow(strip("pp", "Mo1", "Mo2"), strip("on1", "Mcn1")),
-        nrow(strip("o4", "Mo4", "Mo3"), strip("on2", "Mcn2")),
-        nrow(strip("o4", "Mo5", "Mo6"), strip("kick", "Mkc1")),
-        nrow(strip("o8", "Mo8", "Mo7"), strip("kc", "Mkc2")),
-        nrow(strip("o8", "Mo9", "Mo10"), spare("Mo1", 1)),
+        nrow(strip("pp", "Mo1", "Mo2", "Mo3")),
+        nrow(strip("o6", "Mo6", "Mo5", "Mo4")),
+        nrow(strip("o6", "Mo7", "Mo8", "Mo9")),
+        nrow(strip("o12", "Mo12", "Mo11", "Mo10")),
+        nrow(strip("o12", "Mo13", "Mo14", "Mo15")),
+        nrow(strip("o18", "Mo18", "Mo17", "Mo16")),
+        nrow(strip("o18", "Mo19", "Mo20", "Mo21")),
+        nrow(strip("VSS", "Mo22"), strip("on1", "Mcn1"), strip("on2", "Mcn2")),
+        nrow(strip("kick", "Mkc1"), strip("kc", "Mkc2"), spare("Mo1", 1)),
         nrow(strip("gx", "Mgx1", "Mgx2", "Mgx3")),
         nrow(strip("VSS", "Mgx6", "Mgx5", "Mgx4")),
     ]
@@ -1250,7 +1255,7 @@ def startup():
         prow(spare("Mpp1", 1),
              strip("VDD", "Mpp1", "Mpp2", "Mpb1", "Mpb2", "Mgr1", "Mgr2", "Mpb3", "Mpb4", "Mpp3", "Mpp4"),
              spare("Mpp1", 1), strip("R", "Mrep")),
-        prow(spare("Mpp1", 1), strip("VDD", "Mpb5", "Mpb6", "Mpp5", "Mpp6", "Mhi3", "Mhi2", "Mhi1"),
+        prow(spare("Mpp1", 1), strip("VDD", "Mpb5", "Mpb6", "Mpp5", "Mpp6", "Mhi4", "Mhi3", "Mhi2", "Mhi1"),
              strip("gg", "Mgr3"), strip("VDD", "Mpp7", "Mpp8", "Mpb7", "Mpb8"), spare("Mpp1", 1),
              strip("kickd", "Mi2p")),
 

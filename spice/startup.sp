@@ -29,10 +29,10 @@ XMsd sn sn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.
 
 * sense pull-down on kick, eight units
 * more gain holds kick down against the rising supply of a slow sag and leaves the loops to recover alone
-* release while injecting needs 40% of the settled sense current at tt, 39% at ss 0 C and 70% at
-* ff 70 C 1.95 V, where the always-on pull is largest; over 30 mismatch samples of this block, with
-* the sense device's own 0.4 mV added, that threshold spreads by 6.9%, 7.7% and 5.0% sigma, so
-* release holds by 13, 12 and 7 sigma
+* release while injecting needs 0.33 nA of sense current at tt, 0.32 nA at ss 0 C and 0.57 nA at
+* ff 70 C 1.95 V, where the always-on pull is largest, against 0.69 to 0.73 nA settled; over 30
+* mismatch samples of this block, with the sense device's own 0.4 mV added, that threshold spreads
+* by 5.8%, 6.0% and 5.0% sigma, so release holds by 19, 20 and 5 sigma
 XMk1 kick sn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMk2 kick sn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMk3 kick sn VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -63,9 +63,11 @@ XMi2p kickd kickb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 p
 XMi2n kickd kickb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * injection reference, on only while injecting
-* the strong-inversion pfet feeds two wide diodes at about two threshold voltages,
-* and the long nfet on that voltage gives 37 nA at tt, 41 nA at ss 0 C and 25 nA at ff 70 C:
-* it falls with temperature where the loops speed up, and it does not follow the supply
+* the strong-inversion pfet feeds two diodes at about two threshold voltages, and the long nfet
+* on that voltage gives 40 nA at tt, 41 nA at ss 0 C and 32 nA at ff 70 C
+* the diodes run in moderate inversion, where their voltage falls less with temperature, so the
+* reference spans 19 nA (sf 70 C 1.6 V) to 61 nA (fs 0 C 1.95 V) and the pulls and the gate
+* precharge stay strong enough hot at low supply for the bias loop to finish in time
 XMst1 st kickb st1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMst2 st1 kickb st2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMst3 st2 kickb st3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -77,8 +79,8 @@ XMst8 st7 kickb st8 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd
 XMst9 st8 kickb st9 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMst10 st9 kickb st10 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMst11 st10 kickb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMd1 st st sd VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMd2 sd sd VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMd1 st st sd VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd2 sd sd VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMo1 pp st o1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMo2 o1 st o2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMo3 o2 st o3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -88,12 +90,24 @@ XMo6 o5 st o6 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 p
 XMo7 o6 st o7 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMo8 o7 st o8 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMo9 o8 st o9 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMo10 o9 st VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMo10 o9 st o10 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMo11 o10 st o11 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMo12 o11 st o12 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMo13 o12 st o13 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMo14 o13 st o14 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMo15 o14 st o15 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMo16 o15 st o16 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMo17 o16 st o17 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMo18 o17 st o18 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMo19 o18 st o19 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMo20 o19 st o20 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMo21 o20 st o21 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMo22 o21 st VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * released, the diodes would sit on the leakage of the off pfet and keep the nfet half on
 XMstr st kickb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* reference units, an eighth of the reference each (4.6 nA at tt)
+* reference units, an eighth of the reference each (5.0 nA at tt)
 XMpp1 pp pp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpp2 pp pp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpp3 pp pp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -119,10 +133,12 @@ XMbs6 bs bs VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2
 XMbs7 bs bs VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMbs8 bs bs VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* release threshold while injecting, a third of a unit against eight sense units
+* release threshold while injecting, a quarter of a unit against eight sense units
+* a third of a unit with this reference needs 0.61 nA of the settled 0.73 nA at ff 70 C 1.95 V
 XMhi1 kick pp hi1 VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMhi2 hi1 pp hi2 VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMhi3 hi2 pp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMhi3 hi2 pp hi3 VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMhi4 hi3 pp VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * clamp levels, a replica at half the bias unit's w/l
 * half a reference unit puts PB's clamp below the final density, so the bias loop finishes alone;
