@@ -148,7 +148,8 @@ def test_rows_stated_at_tt_or_stretch_gate_nothing_at_a_crossing():
 def test_crossing_configuration_lists_its_own_corners():
     config = crossings.read_config(ROOT / "signoff" / "outside_ci" / "crossings.toml")
     assert config["crossings"][:2] == ["ss_0c_1v95", "ff_70c_1v6"]
-    assert len(config["crossings"]) == 20
+    assert len(config["crossings"]) == 45
+    assert "tt_70c_1v6" in config["crossings"] and "sf_70c_1v6" in config["crossings"]
     assert "tt" in config["corners"] and "tt" not in config["crossings"]
     assert "iout" in config["benches"]
 
