@@ -9,7 +9,7 @@ kaobi output currents after power-up
 * the transient starts from the operating point at the full supply, since a settled value
 * does not depend on the path to it and power-up is the startup testbench's own; after a
 * 1 us ramp instead, the outputs of the extracted top read within 0.03% of these at 5.5 to
-* 6 ms, and 0.06% at ss, 70 C, 1.6 V, where the ramp's run has not quite settled by then;
+* 6 ms, and 0.01% at ss, 70 C, 1.6 V, where the top starts in 1.77 ms;
 * each run takes a tenth of the time
 Vdd vdd 0 {vdd}
 Vrx vrx 0 {vdd}
