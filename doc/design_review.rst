@@ -295,7 +295,8 @@ Review of the start-up with no dead state
 The start-up with no dead state was read again and run through supply
 histories that no testbench covered, with 30 mismatch samples at ss_cold and
 ff_hot. The reference recovered in every case. Its findings carry the numbers
-S1 to S5 of that review, apart from the S1 of the plan review above.
+S1 to S5 of that review, apart from the S1 of the plan review above. S6 was
+found after the whole circuit was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -360,3 +361,9 @@ S1 to S5 of that review, apart from the S1 of the plan review above.
        a dip to 0 V for 1 ms with its recovery at tt, ss_cold and ff_hot.
        tools/area3x.py, which made the three-times copy, is removed.
      - the datasheet plots; the design failures
+   * - S6
+     - Typical transistors at 1.6 V, 70 C never run; start-up 2.37 ms.
+     - misses the start-up row
+     - Reference diodes in moderate inversion keep the injection up hot at
+       low supply; 1.64 ms.
+     - startup_hot_low_supply; the crossing record

@@ -275,6 +275,31 @@ Circuit
        of variance in mismatch and 0.3 UT of tail headroom at ff_hot. The
        earlier cut, the Md length and the shorter pair are the three
        attempts.
+   * - After a 10 us ramp at tt, 1.6 V, 70 C the start-up took 2.37 ms on
+       the extracted leaves and 2.39 ms on the whole extracted top, against
+       2 ms. No testbench ran typical transistors at low supply and high
+       temperature.
+     - The injection reference fell from 44 nA at 0 C to 15 nA at 70 C at
+       1.6 V, because its two wide diodes in weak inversion lose about
+       2.7 mV/C together while the long nfet's threshold loses about 1 mV/C.
+       The PB clamp, the pulls and the triode gate's precharge scale with
+       it, so the start-up released with the triode gate 53 mV low and the
+       outputs at 86%, and the bias loop finished alone, falling back under
+       90% near 2.2 ms.
+     - The reference diodes are W 1 um in place of 10 um, in moderate
+       inversion, and the long nfet has 22 segments in place of 10: 23 nA at
+       that corner, 40 nA at tt, and 19 to 61 nA over every corner and
+       crossing in place of 11 to 66 nA. The release hysteresis is a quarter
+       unit in place of a third, which keeps release at ff_hot at 0.57 nA of
+       sense current. The corner reads 1.64 ms. A higher precharge alone (the
+       gate replica at 8, 10, 12, 14 and 24 segments in place of 6) read
+       2.35, 2.31, 2.28, 1.63 and 1.77 ms there, while at 14 segments the
+       precharge at ff, 0 C, 1.95 V already sat 8 mV below its final value;
+       without the brake on the triode gate it read 1.89 ms, but 1.95 and
+       2.07 ms at tt and ss_cold (signoff sim probes with the start-up from
+       its schematic among the extracted leaves). Over the 45 crossing
+       corners the 10 us start-up now misses only at sf, 70 C, 1.6 V, in
+       2.33 ms in place of 3.35 ms (doc/crossings_startup.rst).
 
 Testbenches
 -----------
@@ -293,7 +318,9 @@ Testbenches
        4 ms, 7.5% at 3 ms). Run for 8 ms the point reads 10.25 nA.
      - The iout, tempco, line and power testbenches and the model's
        transistor points average 5.5 to 6 ms after power-up, 0.07% from the
-       settled value at that point. The slow start there is pending.
+       settled value at that point. The slow start there was mended later
+       with the injection reference's diodes in moderate inversion (see
+       Circuit): the whole top starts there in 1.77 ms after a 1 us ramp.
    * - The datasheet's supply-step plot refused the step testbench's
        waveform, whose time column repeated near 1.1 ms.
      - The waveform was written with six digits, too few for the short time
@@ -378,6 +405,20 @@ Testbenches
      - A ramp of 20 ms or more runs with gmin at 1e-14 S, which takes the
        50 ms ramp at tt to about a minute; every other run keeps the
        default.
+   * - With the start-up's injection reference diodes in moderate
+       inversion, the 50 ms ramp at sf, 70 C, 1.6 and 1.8 V ran past the
+       crossing run's hour, where the start-up before it took about
+       3 minutes.
+     - While the supply was below 50 mV, the bare joints of the gate
+       replica stack (gx1, gx2) and of the long reference nfet (o6, o7)
+       chattered by about 0.1 mV from one Newton iteration to the next, a
+       hundred times the default absolute voltage tolerance of 1 uV. A
+       gmin of 1e-12, 1e-13 or 1e-15 S did not help. Cut at 2 ms, the deck
+       ran 25 s at 100 uV and 88 s at 10 uV, and had not ended after 400 s
+       at 1 uV.
+     - A ramp of 20 ms or more also runs with vntol at 10 uV. The whole
+       deck at sf, 70 C, 1.6 V ends in 86 s, with the same outputs, t90 and
+       peak as at 100 uV.
    * - With every leaf extracted, the slow sag (0.6 V in 1 ms and back in
        1 ms) left the outputs at 3.6% of 10 nA 6 ms after the return at
        ss_cold, with the injector released at 1.9 pA, and took 4.5 ms to
@@ -478,7 +519,7 @@ Layout
      - A net on a stack's right-hand end takes a track on the right, as in
        ctat_pair.
    * - The top cell is twice the area of its leaves (128,846 against
-       64,232 um2).
+       64,921 um2).
      - The leaves stand in one row over one channel, so the row takes the
        184 um height of oguey_bias, whose arrays are stacked in one column.
      - Not mended. A second row over the same channel, or oguey_bias in two

@@ -49,23 +49,26 @@ open a loop or read what the start-up pulls.
 The start-up injects while the current sensed on the Mref branch is low, from
 any supply history. Its decision node is coupled to VDD by 1.6 pF, so every
 return of the supply begins with injection, and an always-on chain of three
-diodes (0.69 nA at tt, 0.06 nA at ss, 0 C, 1.6 V and 5.7 nA at ff, 70 C,
-1.95 V) pulls the node the same way, through a copy at half its current.
-While injecting, a reference of about two threshold voltages across a long
-nfet (37 nA at tt) sets three things: the release threshold, a clamp that
+diodes (0.69 nA at tt, 0.06 nA at ss, 0 C, 1.6 V and 5.7 nA at ff, 70 C, 1.95
+V) pulls the node the same way, through a copy at half its current. While
+injecting, a reference of about two threshold voltages across a long nfet (40
+nA at tt, and 19 to 61 nA over every corner and crossing, since its diodes run
+in moderate inversion) sets three things: the release threshold, a clamp that
 pulls PB and PC hard only down to a replica at the bias unit's density, and a
 follower that precharges the Oguey's triode gate (TG on the top level) to
-just below its final voltage, braked by one and a quarter units pulled from
-it. It also pulls PCAS with one unit and the CTAT pair's tail with two. Two long nfet diodes hold the decision node near 1.1 V
-while injecting, so that the sense discharges its capacitor over about half
-the supply and release follows the threshold within about 0.1 ms. Release
-needs 40% of the settled sense current at tt and 70% at ff, 70 C, 1.95 V,
-where the always-on pull is largest; over mismatch that threshold holds by 7
-sigma or more at every corner. Once the sense passes the threshold, the
-reference and every pull switch off and the injector passes 2 to 5 pA. The
-loops then finish at their own current, and no output rises past 1.93 times
-its final value during start-up. With the chain's copy and the sense copy,
-the start-up draws 1.8 nA at tt when released.
+below its final voltage, braked by three quarters of a unit pulled from it. It
+also pulls PCAS with one unit and the CTAT pair's tail with two. Two long nfet
+diodes hold the decision node near 1.1 V while injecting, so that the sense
+discharges its capacitor over about half the supply and release follows the
+threshold within about 0.1 ms. Release needs 0.33 nA of sense current at tt,
+against 0.69 nA settled, and 0.57 nA at ff, 70 C, 1.95 V, against 0.73 nA,
+where the always-on pull is largest; over 30 mismatch samples of the start-up
+that threshold stays 5 sigma or more below the settled current at every
+corner. Once the sense passes the threshold, the reference and every pull
+switch off and the injector passes 2 to 5 pA. The loops then finish at their
+own current, and at tt, ss_cold and ff_hot no output rises past 2.04 times its
+final value during start-up. With the chain's copy and the sense copy, the
+start-up draws 1.8 nA at tt when released.
 ctat_pair carries the cascodes of its inputs and load, so it takes PCAS and
 NCAS in place of a mirror port, and ptat_core has two ports more than first
 planned: IOUT feeds the bank, and SENSE carries a quarter M22 unit's current
@@ -74,7 +77,7 @@ from the Mref branch into the start-up's sense mirror.
 ## Results
 
 Every figure below comes from one `signoff run signoff/kaobi.toml` (SIGNOFF
-PASS), run by the clean-clone CI of commit ea38b3f, with every block simulated
+PASS), run by the clean-clone CI of commit cab667f, with every block simulated
 from its own extracted layout (Magic, capacitance only) and wired by
 spice/kaobi.sp; the whole top extracted as one layout reads the same to 0.01%
 in accuracy (doc/datasheet.rst, "Whole circuit as drawn"). The typical corner
@@ -97,17 +100,18 @@ and brown-out figures from a supply ramp.
 | Source sigma/mu, 30 samples (stretch) | 1.5% | 2.67% | | unmet, stretch |
 | Sink-to-sink sigma, 30 samples | 1% | 0.55% | | |
 | Line sensitivity, 1.6 to 1.95 V | 1 %/V | 0.45 %/V | 0.50 %/V | ss_cold |
-| Start-up t90 after a 10 us ramp | 2 ms | 1.58 ms | 1.79 ms | ff_hot |
-| Injector release after a 10 us ramp (own) | 2 ms | 1.00 ms | 1.24 ms | ss_cold |
-| Start-up after a 1 us, 1 ms, 10 ms and 50 ms ramp (own) | 2 ms | 1.58 ms | 1.79 ms | ff_hot, 1 us |
-| Highest output during start-up against its final value, 10 us and 1 ms ramps (own) | 3 | 1.93 | 1.94 | ss_cold, 10 us |
-| Recovery after dips to 0 V of 20 us and 1 ms (own) | 2 ms | 1.34 ms | 1.64 ms | ff_hot, 1 ms |
-| Recovery after sags to 0.6 V and 0.8 V for 1 ms (own) | 2 ms | 1.16 ms | 1.46 ms | ff_hot, 0.6 V |
-| Recovery after a sag to 0.6 V in 1 ms and back in 1 ms (own) | 2 ms | 0.87 ms | 1.22 ms | ff_hot |
-| Recovery after ten dips to 0 V of 5 us, 50 us apart (own) | 2 ms | 1.12 ms | 1.47 ms | ff_hot |
-| Start-up after a 10 us ramp over 30 mismatch samples at ff_hot, worst sample (own) | 2 ms | | 1.88 ms | ff_hot, sample 16 |
-| Excursion after a 0.35 V step up in 1 us (own) | 10% | 6.98% | 7.41% | ss_cold |
-| Excursion after a 0.35 V step down in 1 us (own) | 10% | 7.27% | 7.71% | ss_cold |
+| Start-up t90 after a 10 us ramp | 2 ms | 1.58 ms | 1.78 ms | ff_hot |
+| Start-up t90 after a 10 us ramp at tt, 1.6 V, 70 C (own) | 2 ms | 1.64 ms | | tt, 1.6 V, 70 C |
+| Injector release after a 10 us ramp (own) | 2 ms | 0.95 ms | 1.24 ms | ss_cold |
+| Start-up after a 1 us, 1 ms, 10 ms and 50 ms ramp (own) | 2 ms | 1.58 ms | 1.78 ms | ff_hot, 1 us |
+| Highest output during start-up against its final value, 10 us and 1 ms ramps (own) | 3 | 2.03 | 2.04 | ff_hot, 10 us |
+| Recovery after dips to 0 V of 20 us and 1 ms (own) | 2 ms | 1.34 ms | 1.66 ms | ff_hot, 1 ms |
+| Recovery after sags to 0.6 V and 0.8 V for 1 ms (own) | 2 ms | 1.15 ms | 1.51 ms | ff_hot, 0.6 V |
+| Recovery after a sag to 0.6 V in 1 ms and back in 1 ms (own) | 2 ms | 0.82 ms | 1.31 ms | ff_hot |
+| Recovery after ten dips to 0 V of 5 us, 50 us apart (own) | 2 ms | 1.09 ms | 1.50 ms | ff_hot |
+| Start-up after a 10 us ramp over 30 mismatch samples at ff_hot, worst sample (own) | 2 ms | | 1.84 ms | ff_hot, sample 19 |
+| Excursion after a 0.35 V step up in 1 us (own) | 10% | 7.04% | 7.41% | ss_cold |
+| Excursion after a 0.35 V step down in 1 us (own) | 10% | 7.26% | 7.71% | ss_cold |
 | Back within 1% after the step up (own) | 1 ms | 0.42 ms | 0.44 ms | ss_cold |
 | Back within 1% after the step down (own) | 1 ms | 0.42 ms | 0.44 ms | ss_cold |
 | CTAT pair tail above VSS (own) | at least 4 UT | 4.45 UT | 4.21 UT | ff_hot |
@@ -122,12 +126,16 @@ The pair tail reads 115 mV at tt, 110 mV at ss_cold and 125 mV at ff_hot, from
 the iout testbench. Every settled figure is the average of 5.5 to 6 ms of a
 run that starts from the operating point at the full supply; started by a 1 us
 ramp instead, the outputs of the extracted top read within 0.03% of these, and
-0.06% at ss, 70 C, 1.6 V, inside the tempco sweep of ss_cold, where the circuit
-takes 2.8 ms to start (see signoff/pending) and a 6 ms run has not quite
-settled.
+within 0.01% at ss, 70 C, 1.6 V, inside the tempco sweep of ss_cold, where
+the whole extracted top starts in 1.77 ms (one run of the startup_outputs and
+iout testbenches there, outside CI).
 
 A t90 of zero after the 10 ms and 50 ms ramps means every output is already within 10%
 of its final value, and the injector released, when the ramp ends.
+Outside CI, at 45 crossing corners (tt, ss, ff, sf and fs at 1.6, 1.8 and
+1.95 V and 0, 27 and 70 C), the start-up after a 10 us ramp takes at most
+1.85 ms, except at sf, 70 C, 1.6 V, where it takes 2.33 ms against 2 ms
+(doc/crossings_startup.rst, signoff/pending).
 
 The Oguey bias and the PTAT core are positive-feedback loops whose return
 ratio stays below one, so they have no unity crossing and their phase-margin
@@ -147,7 +155,10 @@ into the trim of Mref's length.
 The mismatch figures and their breakdown by device are in doc/mismatch_breakdown.rst,
 the 300-sample run at tt in doc/mc300.rst, the 100-sample runs at ss_cold and
 ff_hot in doc/mc_ss_cold.rst and doc/mc_ff_hot.rst (`make mc-corners`), and the
-crossing runs in doc/crossings.rst and doc/crossings_startup.rst.
+crossing runs in doc/crossings.rst (current and tempco), doc/crossings_startup.rst
+(the start-up after a 10 us ramp at 45 crossing corners) and
+doc/crossings_startup_full.rst and doc/crossings_startup_misses.rst (the whole
+start-up testbench, ramps and brown-outs, at 14 of them).
 The datasheet, doc/datasheet.rst, gathers every figure with its source. Everything
 unmet or not built is listed in signoff/pending.
 
@@ -217,8 +228,8 @@ read VX and TAIL on the extracted top.
 | ref_mos | 36.22 x 92.28 | 3,342 |
 | ptat_core | 101.26 x 97.16 | 9,838 |
 | mirror_bank | 116.30 x 53.77 | 6,253 |
-| startup | 88.42 x 84.94 | 7,511 |
-| leaves, sum | | 64,232 |
+| startup | 88.42 x 92.73 | 8,200 |
+| leaves, sum | | 64,921 |
 | kaobi | 592.00 x 217.64 | 128,846 |
 
 The areas are the cells' bounding boxes from `make layout`. Half of the top's
@@ -311,8 +322,9 @@ Verilog-A model into build/model, `make signoff` runs the whole sign-off and
 `make ci` what CI runs. These targets run outside CI and write their results
 into doc/ or model/: `make mismatch-breakdown`, `make mc300` (300 mismatch
 samples at tt), `make crossings` (every testbench at the crossing corners;
-CROSSING_BENCHES, CROSSINGS_PAGE and CROSSINGS_JOBS narrow it, as for the
-start-up record in doc/crossings_startup.rst), `make model-cards` (the model's
+CROSSING_BENCHES, CROSSING_CORNERS, CROSSINGS_OUT, CROSSINGS_PAGE and
+CROSSINGS_JOBS narrow it, as for the start-up records in doc/crossings_startup*.rst),
+`make model-cards` (the model's
 parameter cards), `make model-sweeps` (the model's long sweeps) and
 `make datasheet` (the datasheet's plots and table, after `make signoff`,
 `make model-cards` and `make mc300`).
