@@ -367,3 +367,9 @@ found after the whole circuit was drawn.
      - Reference diodes in moderate inversion keep the injection up hot at
        low supply; 1.64 ms.
      - startup_hot_low_supply; the crossing record
+   * - S7
+     - Start-up peak and step excursion held only at signed-off corners and
+       on the leaves.
+     - receiver sized for less
+     - Peak of 3.04 at fs, 0 C, 1.95 V given; step rows name their netlist.
+     - the crossing record

@@ -66,9 +66,12 @@ where the always-on pull is largest; over 30 mismatch samples of the start-up
 that threshold stays 5 sigma or more below the settled current at every
 corner. Once the sense passes the threshold, the reference and every pull
 switch off and the injector passes 2 to 5 pA. The loops then finish at their
-own current, and at tt, ss_cold and ff_hot no output rises past 2.04 times its
-final value during start-up. With the chain's copy and the sense copy, the
-start-up draws 1.8 nA at tt when released.
+own current. At tt, 1.8 V, 27 C the outputs overshoot to about twice their
+final value during start-up, 2.03 times in the sign-off run. Cold and at high
+supply the overshoot is larger: of the 45 crossing corners run after a 10 us
+ramp it is largest at fs, 0 C, 1.95 V, 3.04 times, the one corner past the
+project's 3 times (Crossing corners, doc/crossings_startup.rst). With the
+chain's copy and the sense copy, the start-up draws 1.8 nA at tt when released.
 ctat_pair carries the cascodes of its inputs and load, so it takes PCAS and
 NCAS in place of a mirror port, and ptat_core has two ports more than first
 planned: IOUT feeds the bank, and SENSE carries a quarter M22 unit's current
@@ -110,8 +113,8 @@ and brown-out figures from a supply ramp.
 | Recovery after a sag to 0.6 V in 1 ms and back in 1 ms (own) | 2 ms | 0.82 ms | 1.31 ms | ff_hot |
 | Recovery after ten dips to 0 V of 5 us, 50 us apart (own) | 2 ms | 1.09 ms | 1.50 ms | ff_hot |
 | Start-up after a 10 us ramp over 30 mismatch samples at ff_hot, worst sample (own) | 2 ms | | 1.84 ms | ff_hot, sample 19 |
-| Excursion after a 0.35 V step up in 1 us (own) | 10% | 7.04% | 7.41% | ss_cold |
-| Excursion after a 0.35 V step down in 1 us (own) | 10% | 7.26% | 7.71% | ss_cold |
+| Excursion after a 0.35 V step up in 1 us, leaves without wire capacitance (own) | 10% | 7.04% | 7.41% | ss_cold |
+| Excursion after a 0.35 V step down in 1 us, leaves without wire capacitance (own) | 10% | 7.26% | 7.71% | ss_cold |
 | Back within 1% after the step up (own) | 1 ms | 0.42 ms | 0.44 ms | ss_cold |
 | Back within 1% after the step down (own) | 1 ms | 0.42 ms | 0.44 ms | ss_cold |
 | CTAT pair tail above VSS (own) | at least 4 UT | 4.45 UT | 4.21 UT | ff_hot |
@@ -121,6 +124,14 @@ and brown-out figures from a supply ramp.
 | Model box temperature coefficient, 0 to 70 C (own) | 500 ppm/C | 238 ppm/C | 352 ppm/C | ss_cold |
 | CTAT follower phase margin | 45 deg | 65.4 deg | 64.0 deg | ss_cold |
 | Oguey and PTAT loops, phase margin | 45 deg | 180 deg | | by convention, see below |
+
+The supply-step rows come from the leaves wired by spice/kaobi.sp, which
+carries no capacitance of the wiring between the blocks; the top configuration
+does not run the step testbench. On the whole top as drawn the sink pins
+follow the supply during the 1 us edge, and the wiring's capacitance at those
+pins draws its charging current through the loads, so the sinks pass the
+rows' 10% while the edge lasts. No run of the step testbench on the whole top
+is on record, so no figure is given for it.
 
 The pair tail reads 115 mV at tt, 110 mV at ss_cold and 125 mV at ff_hot, from
 the iout testbench. Every settled figure is the average of 5.5 to 6 ms of a
