@@ -67,11 +67,12 @@ that threshold stays 5 sigma or more below the settled current at every
 corner. Once the sense passes the threshold, the reference and every pull
 switch off and the injector passes 2 to 5 pA. The loops then finish at their
 own current. At tt, 1.8 V, 27 C the outputs overshoot to about twice their
-final value during start-up, 2.03 times in the sign-off run. Cold and at high
-supply the overshoot is larger: of the 45 crossing corners run after a 10 us
-ramp it is largest at fs, 0 C, 1.95 V, 3.04 times, the one corner past the
-project's 3 times (Crossing corners, doc/crossings_startup.rst). With the
-chain's copy and the sense copy, the start-up draws 1.8 nA at tt when released.
+final value during start-up, 2.03 times in the sign-off run of the
+clean-clone CI of commit cab667f (Results). Cold and at high supply the
+overshoot is larger: of the 45 crossing corners run after a 10 us ramp it is
+largest at fs, 0 C, 1.95 V, 3.04 times, the one corner past the project's
+3 times (Crossing corners, doc/crossings_startup.rst). With the chain's copy
+and the sense copy, the start-up draws 1.8 nA at tt when released.
 ctat_pair carries the cascodes of its inputs and load, so it takes PCAS and
 NCAS in place of a mirror port, and ptat_core has two ports more than first
 planned: IOUT feeds the bank, and SENSE carries a quarter M22 unit's current
