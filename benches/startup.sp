@@ -69,15 +69,15 @@ end
 * a ramp of 20 ms or more runs with gmin at 1e-14 S, since at the default 1e-12 S the bare
 * joints of the start-up's off stacks chatter near 70 mV and the run stalls for over
 * half an hour at tt; that gmin lifts the outputs by about 0.5%, far inside the level check
-* and, below 1.9 V, an absolute voltage tolerance of 10 uV, since at 1 uV those joints chatter
-* by 0.1 mV while the supply is below 50 mV and the run stalls for over an hour at sf 70 C
-* 1.6 and 1.8 V; beside the relative tolerance of 1 mV per volt it matters only at nodes below
-* about 10 mV, but at ff 70 C 1.95 V it slows the run from 9 minutes to over half an hour
+* and an absolute voltage tolerance of 100 uV, since at 1 uV those joints chatter by 0.1 mV
+* while the supply is below 50 mV and the run stalls for over an hour at sf 70 C 1.6 and
+* 1.8 V, and at 10 uV the 50 ms ramp takes 45 minutes at ff 70 C 1.95 V and 53 at ff 70 C
+* 1.6 V; at 100 uV each of those ends within 2 minutes with the same t90, peak and final
+* outputs to 0.002% of 10 nA; beside the relative tolerance of 1 mV per volt it matters only
+* at nodes below 100 mV
 if ramp > 20m
   option gmin=1e-14
-  if vdd < 1.9
-    option vntol=1e-5
-  end
+  option vntol=1e-4
 end
 tran $&t_step $&t_stop 0 $&t_max
 

@@ -416,11 +416,12 @@ Testbenches
        gmin of 1e-12, 1e-13 or 1e-15 S did not help. Cut at 2 ms, the deck
        ran 25 s at 100 uV and 88 s at 10 uV, and had not ended after 400 s
        at 1 uV.
-     - A ramp of 20 ms or more below 1.9 V also runs with vntol at 10 uV.
-       The whole deck at sf, 70 C, 1.6 V ends in 86 s, with the same
-       outputs, t90 and peak as at 100 uV. At ff_hot (1.95 V) that
-       tolerance slowed the 50 ms ramp from 9 minutes to over half an hour,
-       so it is left out there.
+     - A ramp of 20 ms or more also runs with vntol at 100 uV. At 10 uV
+       the 50 ms ramp took 45 minutes at ff_hot and 53 at ff, 70 C, 1.6 V,
+       near the testbench's hour. At 100 uV it ends in 35 to 93 s at sf,
+       70 C, 1.6 and 1.8 V, ff, 70 C, 1.6 V, tt and ff_hot, with the same
+       t90 and peak as at 10 uV (or 1 uV at ff_hot) and the final outputs
+       within 0.002% of 10 nA.
    * - With every leaf extracted, the slow sag (0.6 V in 1 ms and back in
        1 ms) left the outputs at 3.6% of 10 nA 6 ms after the return at
        ss_cold, with the injector released at 1.9 pA, and took 4.5 ms to
